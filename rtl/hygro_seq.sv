@@ -1,0 +1,273 @@
+// Phase sequencer of ulua-hygro.
+//
+// The comparator output q is asynchronous and every edge of it ends a phase: 8 chopped phases on each
+// of C_off, C_ref and C_x make one 24-phase cycle. Each phase pumps the packet that the CVC sampled
+// during the phase before, while the CVC samples the next phase's packet on the other C_o, so the CVC
+// works one phase ahead. After reset the sequencer waits WAKE_CYCLES with the integrator in reset, then
+// starts a cycle at the first falling edge of q; a phase longer than WATCHDOG_CYCLES sets ERR and
+// restarts the cycle.
+
+`timescale 1ns / 1ps
+
+module hygro_seq #(
+  parameter int WAKE_CYCLES     = 400,
+  parameter int WATCHDOG_CYCLES = 400,
+  parameter int LABEL_DELAY     = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,          // RST_N pin
+  input  logic       pd_rst_n,       // from pd_ctl: low in pd and until the logic rail is up
+  input  logic       q,              // comparator, asynchronous
+
+  output logic [2:0] cap_sel,        // sw_cap select: bit 0 C_off, bit 1 C_ref, bit 2 C_x
+  output logic       drv_up,
+  output logic       drv_dn,
+  output logic       cvc_rst,
+  output logic       sample1,
+  output logic       sample2,
+  output logic       pump1,
+  output logic       pump2,
+  output logic       pump_pol,
+  output logic       int_rst,
+
+  output logic [1:0] sel,            // SEL: capacitor of the interval that the next OUT edge ends
+  output logic [2:0] ph,             // PH: its phase
+  output logic       rdy,
+  output logic       err
+);
+
+  // Drive sign per phase, + + - - - - + + (1 = plus)
+  localparam logic [7:0] SIGN_PLUS = 8'b1100_0011;
+
+  // CVC job steps, in CLK cycles from the synchronised q edge
+  localparam int STEP_PUMP_OFF  = 0;
+  localparam int STEP_PUMP_ON   = 2;
+  localparam int STEP_RST_OFF   = 3;
+  localparam int STEP_DRIVE     = 4;
+  localparam int STEP_SAMPLE    = 8;
+  localparam int STEP_DRIVE_END = 9;
+  localparam int STEP_RST_ON    = 10;
+
+  typedef enum logic [1:0] {WAKE, ARM, RUN} state_t;
+
+  // Reset synchroniser: asserted at once, released on CLK
+  logic       async_rst_n;
+  logic       reset_n;
+  logic [1:0] reset_sync;
+
+  assign async_rst_n = rst_n & pd_rst_n;
+
+  always_ff @(posedge clk or negedge async_rst_n)
+    if (!async_rst_n) reset_sync <= 2'b00;
+    else              reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // q synchroniser and edge detect
+  logic [2:0] q_sync;
+  logic       q_edge, q_fall;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) q_sync <= 3'b000;
+    else          q_sync <= {q_sync[1:0], q};
+
+  assign q_edge = q_sync[2] ^ q_sync[1];
+  assign q_fall = q_sync[2] & ~q_sync[1];
+
+  // Phase table
+  function automatic logic sign_plus(input logic [4:0] phase);
+    return SIGN_PLUS[phase[2:0]];
+  endfunction
+
+  // Odd phases (counted from 1) pump C_o1 on an up-ramp, even ones C_o2 on a down-ramp.
+  function automatic logic uses_co2(input logic [4:0] phase);
+    return phase[0];
+  endfunction
+
+  // The packet must push vint away from the threshold it ramps to.
+  function automatic logic polarity(input logic [4:0] phase);
+    return sign_plus(phase) ^ uses_co2(phase);
+  endfunction
+
+  function automatic logic [4:0] next_phase(input logic [4:0] phase);
+    return (phase == 5'd23) ? 5'd0 : phase + 5'd1;
+  endfunction
+
+  function automatic logic [2:0] capacitor_onehot(input logic [4:0] phase);
+    return (phase < 5'd8) ? 3'b001 : (phase < 5'd16) ? 3'b010 : 3'b100;
+  endfunction
+
+  function automatic logic [1:0] capacitor_index(input logic [4:0] phase);
+    return (phase < 5'd8) ? 2'd0 : (phase < 5'd16) ? 2'd1 : 2'd2;
+  endfunction
+
+  // Control state
+  state_t     state;
+  logic [8:0] wake_count;
+  logic [8:0] phase_count;           // CLK cycles in this phase, for the watchdog
+  logic [3:0] step;                  // CVC job step
+  logic       job_active;
+  logic [4:0] phase;                 // phase being ramped
+  logic [4:0] job_phase;             // phase whose packet the CVC samples
+  logic       pump_active;           // phase has a packet to pump (not the arming ramp)
+  logic       first_cycle_done;
+
+  logic watchdog_fired;
+  assign watchdog_fired = (state != WAKE) && (phase_count == 9'(WATCHDOG_CYCLES - 1)) && !q_edge;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state            <= WAKE;
+      wake_count       <= '0;
+      phase_count      <= '0;
+      step             <= '0;
+      job_active       <= 1'b0;
+      phase            <= '0;
+      job_phase        <= '0;
+      pump_active      <= 1'b0;
+      first_cycle_done <= 1'b0;
+      err              <= 1'b0;
+    end else begin
+      phase_count <= (q_edge || state == WAKE) ? '0 : phase_count + 9'd1;
+      if (job_active)
+        step <= step + 4'd1;
+      if (job_active && step == 4'(STEP_RST_ON))
+        job_active <= 1'b0;
+
+      case (state)
+        WAKE: begin
+          wake_count <= wake_count + 9'd1;
+          if (wake_count == 9'(WAKE_CYCLES - 1)) begin
+            state      <= ARM;
+            job_phase  <= 5'd0;
+            job_active <= 1'b1;
+            step       <= '0;
+          end
+        end
+
+        // The integrator ramps from its reset level until q falls, which starts phase 0.
+        ARM: begin
+          if (q_fall) begin
+            state       <= RUN;
+            phase       <= 5'd0;
+            pump_active <= 1'b1;
+            job_phase   <= 5'd1;
+            job_active  <= 1'b1;
+            step        <= '0;
+          end
+        end
+
+        RUN: begin
+          if (q_edge) begin
+            phase      <= next_phase(phase);
+            job_phase  <= next_phase(job_phase);
+            job_active <= 1'b1;
+            step       <= '0;
+            if (phase == 5'd23)
+              first_cycle_done <= 1'b1;
+          end
+        end
+
+        default: state <= WAKE;
+      endcase
+
+      if (watchdog_fired) begin
+        err         <= 1'b1;
+        state       <= WAKE;
+        wake_count  <= 9'(WAKE_CYCLES - 16);
+        pump_active <= 1'b0;
+        job_active  <= 1'b0;
+      end
+    end
+
+  // Switch controls, registered so that the bridges see clean edges
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      cap_sel  <= '0;
+      drv_up   <= 1'b0;
+      drv_dn   <= 1'b0;
+      cvc_rst  <= 1'b1;
+      sample1  <= 1'b0;
+      sample2  <= 1'b0;
+      pump1    <= 1'b0;
+      pump2    <= 1'b0;
+      pump_pol <= 1'b0;
+      int_rst  <= 1'b1;
+    end else begin
+      int_rst <= (state == WAKE);
+
+      if (state == WAKE) begin
+        cap_sel <= '0;
+        drv_up  <= 1'b0;
+        drv_dn  <= 1'b0;
+        cvc_rst <= 1'b1;
+        sample1 <= 1'b0;
+        sample2 <= 1'b0;
+        pump1   <= 1'b0;
+        pump2   <= 1'b0;
+      end else if (job_active) begin
+        case (int'(step))
+          STEP_PUMP_OFF: begin
+            pump1 <= 1'b0;
+            pump2 <= 1'b0;
+          end
+          STEP_PUMP_OFF + 1: begin
+            pump_pol <= polarity(phase);
+            cap_sel  <= capacitor_onehot(job_phase);
+            sample1  <= !uses_co2(job_phase);
+            sample2  <= uses_co2(job_phase);
+          end
+          STEP_PUMP_ON: begin
+            pump1 <= pump_active && !uses_co2(phase);
+            pump2 <= pump_active &&  uses_co2(phase);
+          end
+          STEP_RST_OFF:   cvc_rst <= 1'b0;
+          STEP_DRIVE: begin
+            drv_up <=  sign_plus(job_phase);
+            drv_dn <= !sign_plus(job_phase);
+          end
+          STEP_SAMPLE: begin
+            sample1 <= 1'b0;
+            sample2 <= 1'b0;
+          end
+          STEP_DRIVE_END: begin
+            drv_up <= 1'b0;
+            drv_dn <= 1'b0;
+          end
+          STEP_RST_ON:    cvc_rst <= 1'b1;
+          default: ;
+        endcase
+      end
+    end
+
+  // SEL and PH change LABEL_DELAY cycles after the synchronised edge, so a host that samples them at
+  // an OUT edge always reads the label of the interval which that edge ends. The arming ramp is
+  // labelled as the last phase of C_x, which no complete capacitor precedes.
+  logic [3:0] label_count;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sel         <= '0;
+      ph          <= '0;
+      rdy         <= 1'b0;
+      label_count <= '0;
+    end else begin
+      if ((state == RUN && q_edge) || (state == ARM && q_fall))
+        label_count <= 4'(LABEL_DELAY);
+      else if (label_count != 0)
+        label_count <= label_count - 4'd1;
+
+      if (state == WAKE) begin
+        sel <= 2'd0;
+        ph  <= 3'd0;
+      end else if (state == ARM) begin
+        sel <= 2'd2;
+        ph  <= 3'd7;
+      end else if (label_count == 4'd1) begin
+        sel <= capacitor_index(phase);
+        ph  <= phase[2:0];
+        rdy <= first_cycle_done;
+      end
+    end
+
+endmodule
