@@ -1,12 +1,24 @@
 # ulua-hygro build and run targets
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
 CELLS := $(basename $(notdir $(wildcard xschem/*.cir)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all schematics netlist
-all: netlist
+CONFIG := signoff/hygro.toml
+CORNER ?= tt
+SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx=$(RX)) \
+          $(if $(CX),--at cx=$(CX))
+
+.PHONY: all schematics netlist rtl synth build sim wake test clean
+
+all: build
+
+build: netlist rtl synth
 
 schematics: $(SCHEMATICS)
 
@@ -14,7 +26,7 @@ netlist: $(NETLISTS)
 
 # The schematics are drawn from each cell's source and committed with it.
 xschem/%.sch: xschem/%.cir tools/sch_from_spice.py
-	python3 tools/sch_from_spice.py $< > $@.tmp && mv $@.tmp $@
+	$(PYTHON) tools/sch_from_spice.py $< > $@.tmp && mv $@.tmp $@
 
 # Each run keeps its undo in memory, so runs started together do not collide.
 build/netlist/%.spice: xschem/%.sch
@@ -22,3 +34,37 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# sequencer for d_cosim
+rtl: build/rtl/hygro_seq_cosim.vvp
+
+build/rtl/hygro_seq_cosim.vvp: rtl/hygro_seq.sv rtl/hygro_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# sequencer on the kit's standard cells, for the pd bench
+synth: build/netlist/hygro_seq_gates.spice
+
+build/synth/hygro_seq.json: rtl/hygro_seq.sv rtl/synth.ys
+	@mkdir -p build/synth
+	cp $(HD_LIBERTY) build/synth/hd_tt.lib
+	yosys -q -l build/synth/yosys.log rtl/synth.ys
+
+build/netlist/hygro_seq_gates.spice: build/synth/hygro_seq.json tools/gates_to_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) tools/gates_to_spice.py $< hygro_seq $(HD_SPICE) $@
+
+# one bench at one corner: make sim CORNER=ss_hot VDD=1.62 TEMP=85 RX=500k CX=260p
+sim: build
+	signoff sim $(CONFIG) sim --corner $(CORNER) $(SIM_AT)
+
+wake: build
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(SIM_AT)
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -108,13 +108,17 @@ def read_waveforms(path):
 
 def measure(path, vdd):
     """Every complete cycle in a waveform file."""
-    data = read_waveforms(path)
+    return measure_waveforms(read_waveforms(path), vdd, str(path))
+
+
+def measure_waveforms(data, vdd, source="waveforms"):
+    """Every complete cycle in waveforms read by read_waveforms."""
     threshold = vdd / 2
     edges = crossings(data["time"], data["out"], threshold)
     labels = labels_at(data["time"], data, edges, threshold)
     cycles = cycles_from_edges(edges, labels)
     if not cycles:
-        raise PeriodError(f"{path}: no complete cycle among {len(edges)} OUT edges")
+        raise PeriodError(f"{source}: no complete cycle among {len(edges)} OUT edges")
     return cycles
 
 

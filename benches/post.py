@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Figures of the full-circuit benches, from the OUT edge train that the deck wrote."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hygro.periods import PeriodError, measure_waveforms, read_waveforms  # noqa: E402
+
+SPAN_PF = 100.0
+C_OFF_PF = 200.0
+
+
+def mean_current(data, start, end):
+    """Average of i(vsup) over [start, end], by the trapezoid rule."""
+    times, current = data["time"], data["i(vsup)"]
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], end)
+        if right > left:
+            total += 0.5 * (current[k - 1] + current[k]) * (right - left)
+    return total / (end - start)
+
+
+def ideal_m(capacitance_pf):
+    return (capacitance_pf - C_OFF_PF) / SPAN_PF
+
+
+def worst_deviation_pct(points):
+    """Largest |M - ideal| over (C in pF, M) points, in % of span."""
+    return max(abs(m - ideal_m(c)) for c, m in points) * 100
+
+
+def first_settled(cycles, release, tolerance):
+    """Time from release to the end of the first cycle within tolerance of the last cycle's M."""
+    settled = cycles[-1].m
+    for cycle in cycles[:-1]:
+        if abs(cycle.m - settled) <= tolerance:
+            return cycle.end - release
+    raise PeriodError(f"no cycle before the last one within {tolerance} of M = {settled:.5f}")
+
+
+def need(cycles, count, bench):
+    if len(cycles) < count:
+        raise PeriodError(f"{bench} needs {count} cycles, the run has {len(cycles)}")
+    return cycles[:count]
+
+
+def figures(bench, data, vdd, arguments):
+    cycles = measure_waveforms(data, vdd)
+    for number, cycle in enumerate(cycles):
+        print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
+              f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
+    if bench == "sim":
+        (cycle,) = need(cycles, 1, bench)
+        return {"m": cycle.m, "t_off_us": cycle.t_off * 1e6, "t_ref_us": cycle.t_ref * 1e6,
+                "t_x_us": cycle.t_x * 1e6,
+                "idd_ma": abs(mean_current(data, cycle.start, cycle.end)) * 1e3}
+    if bench == "lin":
+        points = list(zip(arguments.cx_pf, (c.m for c in need(cycles, 3, bench))))
+        return {"dev_pct": worst_deviation_pct(points)}
+    if bench == "leak":
+        open_, r500k, r200k = (c.m for c in need(cycles, 3, bench))
+        return {"err_500k_pf": abs(r500k - open_) * SPAN_PF, "err_200k_pf": abs(r200k - open_) * SPAN_PF}
+    if bench == "supply":
+        low, _, high = (c.m for c in need(cycles, 3, bench))
+        return {"dm_pct": abs(high - low) * 100}
+    if bench == "wake":
+        return {"t_us": first_settled(need(cycles, 3, bench), arguments.release_us * 1e-6, 0.005) * 1e6}
+    raise PeriodError(f"no figures for bench {bench}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["sim", "lin", "leak", "supply", "wake"])
+    parser.add_argument("--cx-pf", type=float, nargs=3, default=[210.0, 250.0, 290.0])
+    parser.add_argument("--release-us", type=float, default=0.0)
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        results = figures(arguments.bench, read_waveforms(folder / "waves.dat"), vdd, arguments)
+    except PeriodError as error:
+        sys.exit(f"post {arguments.bench}: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
