@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hygro.periods import PeriodError, measure_waveforms, read_waveforms  # noqa: E402
+from hygro.periods import PeriodError, crossings, measure_waveforms, read_waveforms  # noqa: E402
 
 SPAN_PF = 100.0
 C_OFF_PF = 200.0
@@ -47,7 +47,22 @@ def need(cycles, count, bench):
     return cycles[:count]
 
 
+def clock_stop_figures(data, vdd):
+    """OUT edges after CLK stopped, and the largest DC left across a capacitor at the end."""
+    times = data["time"]
+    stop = next((t for t, run in zip(times, data["clk_run"]) if t > 1e-6 and run < vdd / 2), None)
+    if stop is None:
+        raise PeriodError("CLK never stopped")
+    edges = [t for t in crossings(times, data["out"], vdd / 2) if t > stop]
+    pairs = (("doff", "soff"), ("dref", "sref"), ("dx", "sx"))
+    dc = max(abs(data[d][-1] - data[s][-1]) for d, s in pairs)
+    return {"stop_us": stop * 1e6, "edges_after_stop": len(edges), "dc_mv": dc * 1e3,
+            "run_after_stop_us": (times[-1] - stop) * 1e6}
+
+
 def figures(bench, data, vdd, arguments):
+    if bench == "clkstop":
+        return clock_stop_figures(data, vdd)
     cycles = measure_waveforms(data, vdd)
     for number, cycle in enumerate(cycles):
         print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
@@ -66,6 +81,10 @@ def figures(bench, data, vdd, arguments):
     if bench == "supply":
         low, _, high = (c.m for c in need(cycles, 3, bench))
         return {"dm_pct": abs(high - low) * 100}
+    if bench == "short":
+        (cycle,) = need(cycles, 1, bench)
+        return {"t_span_us": (cycle.t_ref - cycle.t_off) * 1e6, "err": float(data["err"][-1] > vdd / 2),
+                "vcm_min_v": min(data["xafe.vcm"]), "vcmi_min_v": min(data["xafe.vcmi"])}
     if bench == "wake":
         return {"t_us": first_settled(need(cycles, 3, bench), arguments.release_us * 1e-6, 0.005) * 1e6}
     raise PeriodError(f"no figures for bench {bench}")
@@ -73,7 +92,7 @@ def figures(bench, data, vdd, arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sim", "lin", "leak", "supply", "wake"])
+    parser.add_argument("bench", choices=["sim", "lin", "leak", "supply", "wake", "short", "clkstop"])
     parser.add_argument("--cx-pf", type=float, nargs=3, default=[210.0, 250.0, 290.0])
     parser.add_argument("--release-us", type=float, default=0.0)
     arguments = parser.parse_args()

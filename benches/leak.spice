@@ -1,0 +1,16 @@
+ulua-hygro whole circuit: leakage, cycles at R_x open, 500 kOhm and 200 kOhm (250 pF) in one run
+.param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=500k rx2=200k logic_high={vdd}
+vsrc vsrc 0 {vdd}
+vpd pd_in 0 dc 0
+vrst rst_in 0 pwl(0 0 1u 0 1.002u {vdd})
+vrun clk_run 0 dc {vdd}
+.include circuit.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+tran 2n 265u 0 20n
+wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+.endc
+.end

@@ -1,0 +1,16 @@
+ulua-hygro whole circuit: PD released at 5 us, cycles until M has settled (250 pF, R_x open)
+.param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
+vsrc vsrc 0 {vdd}
+vpd pd_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+vrst rst_in 0 dc {vdd}
+vrun clk_run 0 dc {vdd}
+.include circuit.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+tran 2n 265u 0 20n
+wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+.endc
+.end
