@@ -21,17 +21,17 @@ aclkand [clk_free clk_enable] clk_d and_gate
 
 * sequencer; its outputs reach the blocks as a logic cell's would, through 100 Ohm with 2 ns edges
 aq [q seq_rst_n] [q_d seq_rst_n_d] to_logic
-aseq [clk_d rst_n_d seq_rst_n_d q_d] [err_d rdy_d sel1_d sel0_d ph2_d ph1_d ph0_d
+aseq [clk_d rst_n_d seq_rst_n_d q_d] [clk_alive_d err_d rdy_d sel1_d sel0_d ph2_d ph1_d ph0_d
 + sel_x_d sel_ref_d sel_off_d up_d dn_d cvc_rst_d sample1_d sample2_d pump1_d pump2_d pump_pol_d
 + int_rst_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hygro_seq_cosim.vvp"]
-aout [clk_d err_d rdy_d sel1_d sel0_d ph2_d ph1_d ph0_d sel_x_d sel_ref_d sel_off_d up_d dn_d cvc_rst_d
+aout [clk_alive_d err_d rdy_d sel1_d sel0_d ph2_d ph1_d ph0_d sel_x_d sel_ref_d sel_off_d up_d dn_d cvc_rst_d
 + sample1_d sample2_d pump1_d pump2_d pump_pol_d int_rst_d]
-+ [clk_b err_b rdy_b sel1_b sel0_b ph2_b ph1_b ph0_b sel_x_b sel_ref_b sel_off_b up_b dn_b cvc_rst_b
++ [clk_alive_b err_b rdy_b sel1_b sel0_b ph2_b ph1_b ph0_b sel_x_b sel_ref_b sel_off_b up_b dn_b cvc_rst_b
 + sample1_b sample2_b pump1_b pump2_b pump_pol_b int_rst_b] to_analog
 .model to_logic adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1e-10 fall_delay=1e-10)
 .model to_analog dac_bridge(out_low=0 out_high={logic_high} t_rise=2n t_fall=2n)
-rclk clk_b CLK 100
+ralive clk_alive_b clk_alive 100
 rerr err_b err_i 100
 rrdy rdy_b rdy_i 100
 rsel1 sel1_b sel1_i 100
@@ -69,7 +69,7 @@ astep1 [count2 ~count3] step1_d and_gate
 asteps [step0_d step1_d count3] [step0 step1 step2] to_analog
 
 * the macro and its sensor
-xafe vdd_afe 0 PD CLK DOFF SOFF DREF SREF DX SX
+xafe vdd_afe 0 PD clk_alive DOFF SOFF DREF SREF DX SX
 + sel_off sel_ref sel_x up dn cvc_rst sample1 sample2 pump1 pump2 pump_pol int_rst
 + sel1_i sel0_i ph2_i ph1_i ph0_i rdy_i err_i
 + q hdr_off seq_rst_n OUT SEL1 SEL0 PH2 PH1 PH0 RDY ERR hygro_afe

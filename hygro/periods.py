@@ -73,6 +73,12 @@ def cycles_from_edges(edge_times, labels):
     return found
 
 
+def column_name(header):
+    """v(out) is read as out; currents keep their i(...)."""
+    name = header.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
 def read_waveforms(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -81,7 +87,7 @@ def read_waveforms(path):
     lines = path.read_text().splitlines()
     if not lines:
         raise PeriodError(f"{path}: empty")
-    header = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0].split()]
+    header = [column_name(name) for name in lines[0].split()]
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise PeriodError(f"{path}: no column {', '.join(missing)} in the header")

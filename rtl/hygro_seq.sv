@@ -7,7 +7,7 @@
 // starts a cycle at the first falling edge of q; a phase longer than WATCHDOG_CYCLES sets ERR and
 // restarts the cycle.
 
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
 
 module hygro_seq #(
   parameter int WAKE_CYCLES     = 400,
@@ -33,7 +33,8 @@ module hygro_seq #(
   output logic [1:0] sel,            // SEL: capacitor of the interval that the next OUT edge ends
   output logic [2:0] ph,             // PH: its phase
   output logic       rdy,
-  output logic       err
+  output logic       err,
+  output logic       clk_alive       // CLK / 16, for pd_ctl's clock-loss timer
 );
 
   // Drive sign per phase, + + - - - - + + (1 = plus)
@@ -62,6 +63,15 @@ module hygro_seq #(
     else              reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // Clock activity for pd_ctl. A divided clock keeps the always-on timer's switching low.
+  logic [3:0] alive_count;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) alive_count <= '0;
+    else          alive_count <= alive_count + 4'd1;
+
+  assign clk_alive = alive_count[3];
 
   // q synchroniser and edge detect
   logic [2:0] q_sync;

@@ -1,9 +1,9 @@
 // d_cosim wrapper of hygro_seq: one input and one output vector, as ngspice's bridge wants them.
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
 
 module hygro_seq_cosim (
   input  logic [3:0]  i,             // {clk, rst_n, pd_rst_n, q}
-  output logic [18:0] o              // {err, rdy, sel[1:0], ph[2:0], cap_sel[2:0], drv_up, drv_dn,
+  output logic [19:0] o              // {clk_alive, err, rdy, sel[1:0], ph[2:0], cap_sel[2:0], drv_up, drv_dn,
                                      //  cvc_rst, sample1, sample2, pump1, pump2, pump_pol, int_rst}
 );
 
@@ -25,7 +25,8 @@ module hygro_seq_cosim (
     .ph       (o[14:12]),
     .sel      (o[16:15]),
     .rdy      (o[17]),
-    .err      (o[18])
+    .err      (o[18]),
+    .clk_alive(o[19])
   );
 
 endmodule

@@ -1,5 +1,5 @@
 * hygro_afe: every analog block of ulua-hygro, with C_f, C_int and the always-on output gates
-.subckt hygro_afe VDD VSS PD CLK DOFF SOFF DREF SREF DX SX
+.subckt hygro_afe VDD VSS PD clk_alive DOFF SOFF DREF SREF DX SX
 + sel_off sel_ref sel_x up dn cvc_rst sample1 sample2 pump1 pump2 pump_pol int_rst
 + sel1_i sel0_i ph2_i ph1_i ph0_i rdy_i err_i
 + q hdr_off seq_rst_n OUT SEL1 SEL0 PH2 PH1 PH0 RDY ERR
@@ -7,7 +7,7 @@
 * bias, references, power-down
 xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
 xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vpark vref
-xpd   VDD VSS PD CLK park hdr_off seq_rst_n pd_ctl
+xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
 * charge path
 xcore VDD VSS ib_drv ib_cvc vcm vhi vlo vpark up dn sel_off sel_ref sel_x park

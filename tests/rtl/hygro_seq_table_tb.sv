@@ -11,7 +11,7 @@ module hygro_seq_table_tb;
   logic       drv_up, drv_dn, cvc_rst, sample1, sample2, pump1, pump2, pump_pol, int_rst;
   logic [1:0] sel;
   logic [2:0] ph;
-  logic       rdy, err;
+  logic       rdy, err, clk_alive;
 
   hygro_seq dut (.*);
 
