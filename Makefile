@@ -11,8 +11,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIG := signoff/hygro.toml
 CORNER ?= tt
-SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx=$(RX)) \
-          $(if $(CX),--at cx=$(CX))
+SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx0=$(RX) --at rx1=$(RX) --at rx2=$(RX)) \
+          $(if $(CX),--at cx0=$(CX) --at cx1=$(CX) --at cx2=$(CX))
 
 .PHONY: all schematics netlist rtl synth build sim wake test clean
 

@@ -1,8 +1,8 @@
 ulua-hygro whole circuit: CLK stops inside a drive window and stays stopped (250 pF, R_x open)
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
-vsrc vsrc 0 {vdd}
+vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
-vrst rst_in 0 pwl(0 0 1u 0 1.002u {vdd})
+vrst rst_in 0 pwl(0 0 6u 0 6.002u {vdd})
 .include circuit.inc
 
 * The first drive edge after 40 us stops the clock.

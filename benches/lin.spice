@@ -1,8 +1,8 @@
 ulua-hygro whole circuit: linearity, cycles at 210, 250 and 290 pF in one run
 .param cx0=210p cx1=250p cx2=290p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
-vsrc vsrc 0 {vdd}
+vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
-vrst rst_in 0 pwl(0 0 1u 0 1.002u {vdd})
+vrst rst_in 0 pwl(0 0 6u 0 6.002u {vdd})
 vrun clk_run 0 dc {vdd}
 .include circuit.inc
 

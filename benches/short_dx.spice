@@ -1,8 +1,8 @@
 ulua-hygro whole circuit: DX shorted to VDD (250 pF, R_x open), wake and one cycle
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
-vsrc vsrc 0 {vdd}
+vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
-vrst rst_in 0 pwl(0 0 1u 0 1.002u {vdd})
+vrst rst_in 0 pwl(0 0 6u 0 6.002u {vdd})
 vrun clk_run 0 dc {vdd}
 .include circuit.inc
 rshort DX VDD 1
@@ -11,7 +11,7 @@ rshort DX VDD 1
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
-tran 2n 125u 0 20n
+tran 2n 135u 0 20n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
 .endc
 .end

@@ -1,7 +1,7 @@
-ulua-hygro whole circuit: PD released at 5 us, cycles until M has settled (250 pF, R_x open)
+ulua-hygro whole circuit: power-up in pd, PD released at 10 us, cycles until M has settled (250 pF, R_x open)
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
-vsrc vsrc 0 {vdd}
-vpd pd_in 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+vsrc vsrc 0 pwl(0 0 5u {vdd})
+vpd pd_in 0 pwl(0 0 5u {vdd} 10u {vdd} 10.002u 0)
 vrst rst_in 0 dc {vdd}
 vrun clk_run 0 dc {vdd}
 .include circuit.inc
