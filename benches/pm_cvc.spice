@@ -47,10 +47,20 @@ Cs3 S3 0 5p
 
 * amplifier, feedback capacitor and sampling load
 xcvc VDD 0 ibc vcm fwd out sF rst cvc_amp
-Xfeedback out sF sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55
+Xfeedback out sF sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 Rdc out sF 1G
 Cload out 0 4p
 .ends
+
+* open-loop amplifier gain, biased through 1 GOhm
+Vgain_supply vgain 0 {vdd}
+Igain vgain ibgain 10u
+Vgain_cm cmgain 0 0.8
+Vgain_in acgain 0 dc 0 ac 1
+Cgain_in acgain ingain 1u
+Rgain_dc outgain ingain 1G
+xgain vgain 0 ibgain cmgain ingain outgain outgain 0 cvc_amp
+Cgain_load outgain 0 4p
 
 * voltage and current injection, one pair of copies a state
 xv300 r1 f1 cvc_loop cx=300p
@@ -80,9 +90,6 @@ Vz10 f10 r10 dc 0
 Iinj10 0 f10 dc 0 ac 1
 
 .control
-op
-print v(xv300.out) v(f1) v(r1) v(xv300.df) v(xv300.ds) v(xv300.xcvc.fold1) v(xv300.xcvc.fold2) v(xv300.xcvc.tail) v(xv300.xcvc.mirror) v(xv300.xcvc.low1) v(xv300.xcvc.low2) v(xv300.xcvc.bpc) v(xv300.xcvc.bnc) v(xv300.xcvc.bp) v(xv300.xdrive.gp) v(xv300.xdrive.gn) v(xv300.xdrive.gq) v(xv300.xdrive.tail) v(xv300.xdrive.ref)
-print i(v.xv300.vsupply)
 ac dec 40 1e4 1e10
 
 * Middlebrook: tv from voltage injection, ti from current injection
@@ -123,7 +130,9 @@ let mresopen = db(tresopen)
 let presopen = 180*cph(tresopen)/pi
 meas ac fresopen when mresopen=0 fall=1
 meas ac phresopen find presopen when mresopen=0 fall=1
-meas ac a0_db find m300 at=1e4
+meas ac loop_gain_db find m300 at=1e4
+let gain = db(v(outgain)/v(ingain))
+meas ac a0_db find gain at=1e4
 
 let pm_deg = 180 + ph300
 let pm_200p_deg = 180 + ph200
@@ -132,7 +141,6 @@ let pm_reset_deg = 180 + phreset
 let pm_reset_open_deg = 180 + phresopen
 let ugf_mhz = f300/1e6
 let ugf_open_mhz = fopen/1e6
-let loop_gain_db = a0_db
-print pm_deg pm_200p_deg pm_open_deg pm_reset_deg pm_reset_open_deg ugf_mhz ugf_open_mhz loop_gain_db
+print pm_deg pm_200p_deg pm_open_deg pm_reset_deg pm_reset_open_deg ugf_mhz ugf_open_mhz
 .endc
 .end
