@@ -6,7 +6,7 @@
 
 * bias, references, power-down
 xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
-xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vpark vref
+xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp vpark vref
 xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
 * charge path
@@ -15,7 +15,7 @@ xcore VDD VSS ib_drv ib_cvc vcm vhi vlo vpark up dn sel_off sel_ref sel_x park
 xcf sF vo sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 m=10
 
 * sampled packets, integrator and comparator
-xpump VDD VSS vo vcmi sum sample1 sample2 pump1 pump2 pump_pol sc_pump
+xpump VDD VSS vo vcmi vsmp sum sample1 sample2 pump1 pump2 pump_pol sc_pump
 xota  VDD VSS ib_ota vcmi sum vint int_rst int_ota
 xcint sum vint sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 xiint VDD VSS ib_int q sum iint

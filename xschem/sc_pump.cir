@@ -1,6 +1,6 @@
 * Charge pump: two sampled 4 pF capacitors pumped into sum with either polarity
-*.pininfo VDD:B VSS:B vo:I vcmi:I sum:B s1:I s2:I p1:I p2:I pol:I
-.subckt sc_pump VDD VSS vo vcmi sum s1 s2 p1 p2 pol
+*.pininfo VDD:B VSS:B vo:I vcmi:I vsmp:I sum:B s1:I s2:I p1:I p2:I pol:I
+.subckt sc_pump VDD VSS vo vcmi vsmp sum s1 s2 p1 p2 pol
 
 * polarity inverter
 XM1 poln pol VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; polarity inverter
@@ -10,8 +10,9 @@ XM2 poln pol VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; polarity inverter
 XC1 plate1a plate1b sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1 ; 4 pF, kT/C 32 uV
 
 * capacitor 1 gate drivers
-* Plate B leaves vcmi before plate A leaves vo, so the charge of the opening A switch cannot
-* reach the capacitor.
+* Plate B leaves vsmp before plate A leaves vo, so the charge of the opening A switch cannot
+* reach the capacitor. Packets are sampled against vsmp, which no pump charge reaches: vcmi takes
+* each pumped packet and has not settled by the next sample instant.
 XM3 s1n s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; sample inverter
 XM4 s1n s1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; sample inverter
 XM101 s1late s1n VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ; slow inverter, plate A opens after plate B
@@ -30,18 +31,18 @@ XM13 bsum1n p1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; NAND pull-up
 XM14 bsum1n pol VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; NAND pull-up
 XM15 bsum1 bsum1n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to sum, inverter
 XM16 bsum1 bsum1n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to sum, inverter
-XM17 bcm1n s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; NOR of sample and A-to-sum
-XM18 bcm1n asum1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; NOR of sample and A-to-sum
-XM19 bcm1n s1 norb1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; NOR pull-up, series pair
-XM20 norb1 asum1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; NOR pull-up, series pair
-XM21 bcm1 bcm1n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to vcmi, inverter
-XM22 bcm1 bcm1n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to vcmi, inverter
+XM17 bsmp1n s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; sample reference, inverter
+XM19 bsmp1n s1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; sample reference, inverter
+XM21 bsmp1 bsmp1n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to vsmp, inverter
+XM22 bsmp1 bsmp1n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to vsmp, inverter
 
 * capacitor 1 switches, lvt to conduct at 0.8 V from 1.62 V
 XM23 plate1a s1late vo VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate A to vo, 4 pF settles in a few ns
 XM24 plate1a s1laten vo VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate A to vo, PMOS half for the top of the vo range
-XM25 plate1b bcm1 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate B to vcmi
-XM26 plate1b bcm1n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate B to vcmi, PMOS half
+XM25 plate1b bsmp1 vsmp VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate B to the sampling reference
+XM26 plate1b bsmp1n vsmp VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate B to the sampling reference, PMOS half
+XM171 plate1b asum1 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ; plate B to vcmi while pumping with pol=0
+XM172 plate1b asum1n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ; plate B to vcmi, PMOS half
 XM27 plate1a bsum1 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ; plate A to vcmi while pumping with pol=1
 XM28 plate1a bsum1n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ; plate A to vcmi, PMOS half
 XM29 plate1a asum1 sum VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ; plate A to sum, small for low injection
@@ -71,18 +72,18 @@ XM43 bsum2n p2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; NAND pull-up
 XM44 bsum2n pol VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; NAND pull-up
 XM45 bsum2 bsum2n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to sum, inverter
 XM46 bsum2 bsum2n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to sum, inverter
-XM47 bcm2n s2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; NOR of sample and A-to-sum
-XM48 bcm2n asum2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; NOR of sample and A-to-sum
-XM49 bcm2n s2 norb2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; NOR pull-up, series pair
-XM50 norb2 asum2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; NOR pull-up, series pair
-XM51 bcm2 bcm2n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to vcmi, inverter
-XM52 bcm2 bcm2n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to vcmi, inverter
+XM47 bsmp2n s2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; sample reference, inverter
+XM49 bsmp2n s2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; sample reference, inverter
+XM51 bsmp2 bsmp2n VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ; plate B to vsmp, inverter
+XM52 bsmp2 bsmp2n VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ; plate B to vsmp, inverter
 
 * capacitor 2 switches, lvt to conduct at 0.8 V from 1.62 V
 XM53 plate2a s2late vo VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate A to vo, 4 pF settles in a few ns
 XM54 plate2a s2laten vo VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate A to vo, PMOS half for the top of the vo range
-XM55 plate2b bcm2 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate B to vcmi
-XM56 plate2b bcm2n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate B to vcmi, PMOS half
+XM55 plate2b bsmp2 vsmp VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ; plate B to the sampling reference
+XM56 plate2b bsmp2n vsmp VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ; plate B to the sampling reference, PMOS half
+XM271 plate2b asum2 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ; plate B to vcmi while pumping with pol=0
+XM272 plate2b asum2n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ; plate B to vcmi, PMOS half
 XM57 plate2a bsum2 vcmi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ; plate A to vcmi while pumping with pol=1
 XM58 plate2a bsum2n vcmi VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ; plate A to vcmi, PMOS half
 XM59 plate2a asum2 sum VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5 nf=1 ; plate A to sum, small for low injection

@@ -1,6 +1,6 @@
 * Common-mode reference: PTAT plus V_BE/R into matched strings
-*.pininfo VDD:B VSS:B pd:I ib_vref:I vcm:O vhi:O vlo:O vcmi:O vpark:O
-.subckt vref VDD VSS pd ib_vref vcm vhi vlo vcmi vpark
+*.pininfo VDD:B VSS:B pd:I ib_vref:I vcm:O vhi:O vlo:O vcmi:O vsmp:O vpark:O
+.subckt vref VDD VSS pd ib_vref vcm vhi vlo vcmi vsmp vpark
 
 * PTAT current from the bias
 XMN0 ib_vref ib_vref VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 m=4 ; receiver diode, about 0.6 V at 10 uA
@@ -63,6 +63,27 @@ XRI8A i1 VSS VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
 XRI8B i1 VSS VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
 XCI vcmi VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 ; 43 pF, a 1 pC packet dips vcmi about 22 mV and leaves under 4 mV after 2 us
 
+* sampling reference string, a copy of the integrator string
+XMPS1 vsmp ptat vdd_ref VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 m=4 ; PTAT share, twice the main string
+XMPS2 vsmp vbe_line vdd_ref VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 m=6 ; V_BE/R1 share, twice the main string
+XRS1A vsmp p7 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; two units in parallel at each step, half the impedance at the same ratio
+XRS1B vsmp p7 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS2A p7 p6 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS2B p7 p6 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS3A p6 p5 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS3B p6 p5 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS4A p5 p4 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS4B p5 p4 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS5A p4 p3 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS5B p4 p3 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS6A p3 p2 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS6B p3 p2 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS7A p2 p1 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS7B p2 p1 VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS8A p1 VSS VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XRS8B p1 VSS VSS sky130_fd_pr__res_high_po_0p69 L=10.2 ; unit
+XCS vsmp VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 ; 15 pF, 21 kOhm string: a sample's charge is gone 7 time constants later, by the next sample
+
 * park node
 XMPK1 vpark ptat vdd_ref VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 m=1 ; PTAT share, 4 uA
 XMPK2 vpark vbe_line vdd_ref VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=10 m=1 ; V_BE/R1 share, 4 uA
@@ -83,5 +104,6 @@ Cw1 vcm VSS 40f ; wire load, 200 um
 Cw2 vhi VSS 40f ; wire load, 200 um
 Cw3 vlo VSS 40f ; wire load, 200 um
 Cw4 vcmi VSS 40f ; wire load, 200 um
+Cw6 vsmp VSS 40f ; wire load, 200 um
 Cw5 vpark VSS 40f ; wire load, 200 um
 .ends
