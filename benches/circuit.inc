@@ -53,20 +53,21 @@ rpol pump_pol_b pump_pol 100
 rirst int_rst_b int_rst 100
 rpd pd_in PD 100
 
-* cycle counter of the bench: step k is high during the k-th cycle from wake, and step 2 stays.
-* SEL1 falls at the end of the arming ramp and at the end of every cycle.
+* cycle counter of the bench: SEL1 falls at the end of the arming ramp and of every cycle.
+* step0 holds through the discarded first cycle and the next, step1 is the cycle after, step2 the rest.
 acount1 one clk_cycle NULL reset_count count1 nc1 step_flop
 acount2 count1 clk_cycle NULL reset_count count2 nc2 step_flop
 acount3 count2 clk_cycle NULL reset_count count3 nc3 step_flop
+acount4 count3 clk_cycle NULL reset_count count4 nc4 step_flop
 .model step_flop d_dff(clk_delay=1e-9 reset_delay=1e-9)
 acycle sel1_d clk_cycle inverter
 areset rst_n_d reset_count inverter
 .model inverter d_inverter(rise_delay=1e-10 fall_delay=1e-10)
 vhigh high 0 dc 1.8
 aone [high] [one] to_logic
-astep0 count2 step0_d inverter
-astep1 [count2 ~count3] step1_d and_gate
-asteps [step0_d step1_d count3] [step0 step1 step2] to_analog
+astep0 count3 step0_d inverter
+astep1 [count3 ~count4] step1_d and_gate
+asteps [step0_d step1_d count4] [step0 step1 step2] to_analog
 
 * the macro and its sensor
 xafe vdd_afe 0 PD clk_alive DOFF SOFF DREF SREF DX SX

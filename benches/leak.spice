@@ -1,4 +1,4 @@
-ulua-hygro whole circuit: leakage, cycles at R_x open, 500 kOhm and 200 kOhm (250 pF) in one run
+ulua-hygro whole circuit: leakage, cycles at R_x open, 500 kOhm and 200 kOhm (250 pF) in one run, after the discarded cycle
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=500k rx2=200k logic_high={vdd}
 vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
@@ -10,7 +10,7 @@ vrun clk_run 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
-tran 2n 265u 0 10n
+tran 2n 370u 0 10n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
 .endc
 .end

@@ -42,9 +42,10 @@ def first_settled(cycles, release, tolerance):
 
 
 def need(cycles, count, bench):
-    if len(cycles) < count:
-        raise PeriodError(f"{bench} needs {count} cycles, the run has {len(cycles)}")
-    return cycles[:count]
+    """The first count cycles after the one that the sequencer discards at wake."""
+    if len(cycles) < count + 1:
+        raise PeriodError(f"{bench} needs {count} cycles after the discarded one, the run has {len(cycles)}")
+    return cycles[1:count + 1]
 
 
 def clock_stop_figures(data, vdd):
@@ -86,7 +87,7 @@ def figures(bench, data, vdd, arguments):
         return {"t_span_us": (cycle.t_ref - cycle.t_off) * 1e6, "err": float(data["err"][-1] > vdd / 2),
                 "vcm_min_v": min(data["xafe.vcm"]), "vcmi_min_v": min(data["xafe.vcmi"])}
     if bench == "wake":
-        return {"t_us": first_settled(need(cycles, 3, bench), arguments.release_us * 1e-6, 0.005) * 1e6}
+        return {"t_us": first_settled(cycles[1:], arguments.release_us * 1e-6, 0.005) * 1e6}
     raise PeriodError(f"no figures for bench {bench}")
 
 

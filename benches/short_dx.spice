@@ -1,4 +1,4 @@
-ulua-hygro whole circuit: DX shorted to VDD (250 pF, R_x open), wake and one cycle
+ulua-hygro whole circuit: DX shorted to VDD (250 pF, R_x open): wake, the discarded cycle and one more
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
 vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
@@ -11,7 +11,7 @@ rshort DX VDD 1
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
-tran 2n 135u 0 10n
+tran 2n 215u 0 10n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
 .endc
 .end

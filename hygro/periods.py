@@ -107,8 +107,8 @@ def read_waveforms(path):
     times = data["time"]
     if len(times) < 2:
         raise PeriodError(f"{path}: fewer than two points")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise PeriodError(f"{path}: time does not increase")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise PeriodError(f"{path}: time runs backwards")
     return data
 
 

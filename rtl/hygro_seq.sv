@@ -5,14 +5,16 @@
 // during the phase before, while the CVC samples the next phase's packet on the other C_o, so the CVC
 // works one phase ahead. After reset the sequencer waits WAKE_CYCLES with the integrator in reset, then
 // starts a cycle at the first falling edge of q; a phase longer than WATCHDOG_CYCLES sets ERR and
-// restarts the cycle.
+// restarts the cycle. The first DISCARD_CYCLES cycles after wake run while the references still
+// settle, and RDY rises at the end of the first cycle after them.
 
 `timescale 10ns / 10ns
 
 module hygro_seq #(
   parameter int WAKE_CYCLES     = 400,
   parameter int WATCHDOG_CYCLES = 400,
-  parameter int LABEL_DELAY     = 8
+  parameter int LABEL_DELAY     = 8,
+  parameter int DISCARD_CYCLES  = 1
 ) (
   input  logic       clk,
   input  logic       rst_n,          // RST_N pin
@@ -120,7 +122,7 @@ module hygro_seq #(
   logic [4:0] phase;                 // phase being ramped
   logic [4:0] job_phase;             // phase whose packet the CVC samples
   logic       pump_active;           // phase has a packet to pump (not the arming ramp)
-  logic       first_cycle_done;
+  logic [1:0] cycles_done;           // whole cycles since wake, saturating
 
   logic watchdog_fired;
   assign watchdog_fired = (state != WAKE) && (phase_count == 9'(WATCHDOG_CYCLES - 1)) && !q_edge;
@@ -135,7 +137,7 @@ module hygro_seq #(
       phase            <= '0;
       job_phase        <= '0;
       pump_active      <= 1'b0;
-      first_cycle_done <= 1'b0;
+      cycles_done      <= '0;
       err              <= 1'b0;
     end else begin
       phase_count <= (q_edge || state == WAKE) ? '0 : phase_count + 9'd1;
@@ -173,8 +175,8 @@ module hygro_seq #(
             job_phase  <= next_phase(job_phase);
             job_active <= 1'b1;
             step       <= '0;
-            if (phase == 5'd23)
-              first_cycle_done <= 1'b1;
+            if (phase == 5'd23 && cycles_done != 2'd3)
+              cycles_done <= cycles_done + 2'd1;
           end
         end
 
@@ -276,7 +278,7 @@ module hygro_seq #(
       end else if (label_count == 4'd1) begin
         sel <= capacitor_index(phase);
         ph  <= phase[2:0];
-        rdy <= first_cycle_done;
+        rdy <= (cycles_done > 2'(DISCARD_CYCLES));
       end
     end
 

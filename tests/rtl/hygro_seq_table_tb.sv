@@ -100,6 +100,8 @@ module hygro_seq_table_tb;
         check(sel == phase / 8 && ph == phase % 8,
               $sformatf("phase %0d: label %0d/%0d", phase, sel, ph));
         group_sum[phase / 8][co] += drive_sign(phase);
+        if (phase == 0)
+          check(rdy === (cycle >= 2), $sformatf("cycle %0d: RDY %b, the first cycle is discarded", cycle, rdy));
 
         #1900 q = ~q;
       end
