@@ -10,7 +10,7 @@ vrun clk_run 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
-tran 2n 370u 0 10n
+tran 2n 400u 0 4n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
 .endc
 .end

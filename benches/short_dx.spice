@@ -11,7 +11,7 @@ rshort DX VDD 1
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
-tran 2n 215u 0 10n
+tran 2n 225u 0 4n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR) v(xafe.vcm) v(xafe.vcmi)
 .endc
 .end

@@ -11,7 +11,7 @@ vrun clk_run 0 dc {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
-tran 2n 215u 0 10n
+tran 2n 225u 0 4n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
 .endc
 .end

@@ -83,7 +83,13 @@ module hygro_seq_table_tb;
     for (cycle = 0; cycle < 3; cycle++) begin
       for (phase = 0; phase < 24; phase++) begin
         up_ramp = (q == 1'b0);
-        #1000;
+
+        // A host reading the label up to 400 ns after the edge still gets the interval it ended.
+        #400;
+        if (cycle > 0 || phase > 0)
+          check(sel == (phase + 23) % 24 / 8 && ph == (phase + 23) % 8,
+                $sformatf("phase %0d: label changed within 400 ns of the edge", phase));
+        #600;
 
         co = (phase % 2 == 0) ? 0 : 1;
         expected_capacitor = 1 << (phase / 8);
