@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hygro.periods import PeriodError, crossings, measure_waveforms, read_waveforms  # noqa: E402
+from hygro.periods import (PeriodError, capacitor_runs, crossings, labels_at,  # noqa: E402
+                           measure_waveforms, read_waveforms)
 
 SPAN_PF = 100.0
 C_OFF_PF = 200.0
@@ -61,9 +62,32 @@ def clock_stop_figures(data, vdd):
             "run_after_stop_us": (times[-1] - stop) * 1e6}
 
 
+def shorted_pin_figures(data, vdd):
+    """C_ref's period over C_off's, ERR and the references, with one sensor pin shorted.
+
+    The sensor's phases are broken by the short and can shift the phase count, so the first whole C_off
+    run and the first whole C_ref run after it are taken, wherever they fall."""
+    times = data["time"]
+    edges = crossings(times, data["out"], vdd / 2)
+    runs = capacitor_runs(edges, labels_at(times, data, edges, vdd / 2))
+    offs = [run for run in runs if run[0] == 0]
+    if not offs:
+        raise PeriodError("no whole C_off run")
+    start, t_off = offs[0][1], offs[0][2]
+    refs = [run for run in runs if run[0] == 1 and run[1] > start]
+    if not refs:
+        raise PeriodError("no whole C_ref run after the second C_off run")
+    awake = [k for k, t in enumerate(times) if t >= start]
+    return {"t_ref_over_off": refs[0][2] / t_off, "err": float(data["err"][-1] > vdd / 2),
+            "vcm_min_v": min(data["xafe.vcm"][k] for k in awake),
+            "vcmi_min_v": min(data["xafe.vcmi"][k] for k in awake)}
+
+
 def figures(bench, data, vdd, arguments):
     if bench == "clkstop":
         return clock_stop_figures(data, vdd)
+    if bench == "short":
+        return shorted_pin_figures(data, vdd)
     cycles = measure_waveforms(data, vdd)
     for number, cycle in enumerate(cycles):
         print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
@@ -82,10 +106,6 @@ def figures(bench, data, vdd, arguments):
     if bench == "supply":
         low, _, high = (c.m for c in need(cycles, 3, bench))
         return {"dm_pct": abs(high - low) * 100}
-    if bench == "short":
-        (cycle,) = need(cycles, 1, bench)
-        return {"t_span_us": (cycle.t_ref - cycle.t_off) * 1e6, "err": float(data["err"][-1] > vdd / 2),
-                "vcm_min_v": min(data["xafe.vcm"]), "vcmi_min_v": min(data["xafe.vcmi"])}
     if bench == "wake":
         return {"t_us": first_settled(cycles[1:], arguments.release_us * 1e-6, 0.005) * 1e6}
     raise PeriodError(f"no figures for bench {bench}")

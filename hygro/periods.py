@@ -79,6 +79,24 @@ def column_name(header):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
+def capacitor_runs(edge_times, labels):
+    """(capacitor, start, T) of every 8 consecutive intervals labelled phase 0 to 7 of one capacitor.
+
+    These stand even where a faulty capacitor breaks the cycle around them."""
+    if len(edge_times) != len(labels):
+        raise PeriodError("edge and label counts differ")
+    runs = []
+    k = 1
+    while k + PHASES - 1 < len(edge_times):
+        capacitor = labels[k][0]
+        if [labels[k + j] for j in range(PHASES)] == [(capacitor, p) for p in range(PHASES)]:
+            runs.append((capacitor, edge_times[k - 1], edge_times[k + PHASES - 1] - edge_times[k - 1]))
+            k += PHASES
+        else:
+            k += 1
+    return runs
+
+
 def read_waveforms(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

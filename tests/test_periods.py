@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hygro.periods import PeriodError, crossings, cycles_from_edges, measure
+from hygro.periods import PeriodError, capacitor_runs, crossings, cycles_from_edges, measure
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -42,6 +42,15 @@ def test_a_shifted_label_breaks_the_cycle():
     labels = [(2, 7)] + [(c, p) for c in range(3) for p in range(8)] + [(0, 0)]
     assert len(cycles_from_edges(edges, labels)) == 1
     labels[5], labels[6] = labels[6], labels[5]
+    assert cycles_from_edges(edges, labels) == []
+
+
+def test_capacitor_runs_survive_a_broken_capacitor():
+    labels = ([(2, 7)] + [(0, p) for p in range(8)] + [(1, p) for p in range(8)]
+              + [(1, 7), (2, 2), (2, 3), (2, 5), (2, 7)] + [(0, p) for p in range(2, 8)] + [(1, 0)])
+    edges = [float(k) for k in range(len(labels))]
+    runs = capacitor_runs(edges, labels)
+    assert [(c, start, length) for c, start, length in runs] == [(0, 0.0, 8.0), (1, 8.0, 8.0)]
     assert cycles_from_edges(edges, labels) == []
 
 
