@@ -39,7 +39,7 @@ xota VDD VSS ibota vcmi sum out rst int_ota
 XCint sum out sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 MF=1
 xiint VDD VSS ibint q sum iint
 xcmp VDD VSS ibcmp out vcmi q cmp_hyst
-xpump VDD VSS vo vcmi vcmi sum s1 s2 p1 p2 pol sc_pump
+xpump VDD VSS vo vcmi vcmi sum s1 s2 p1 p2 pol 0 sc_pump
 * sequencer and output gate inputs
 Cq q VSS 10f
 

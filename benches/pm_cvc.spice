@@ -31,7 +31,7 @@ Vrst rsts 0 {rstv*vdd}
 Rrst rsts rst 100
 
 * drive, switches and sensors
-xdrive VDD 0 ibd vcm vhi vlo none none dF dS drv_buf
+xdrive VDD 0 ibd vcm vhi vlo none none dF dS 0 drv_buf
 xswitch VDD 0 sel none D S dF dS sF ret vpark sw_cap
 Cx D S {cx}
 Cd D 0 5p

@@ -36,7 +36,7 @@ Vrst rsts 0 pwl(0 {vdd} 0.95u {vdd} 0.952u 0)
 Rrst rsts rst 100
 
 * drive, switches and sensors
-xdrive VDD 0 ibd vcm vhi vlo up none dF dS drv_buf
+xdrive VDD 0 ibd vcm vhi vlo up none dF dS 0 drv_buf
 xswitch VDD 0 sel none D S dF dS sF sS vpark sw_cap
 Cx D S {cx}
 Cd D 0 5p

@@ -1,9 +1,9 @@
 * cvc_core: drive buffer, the three capacitor switch banks and the CVC amplifier (the drawn core)
 .subckt cvc_core VDD VSS ib_drv ib_cvc vcm vhi vlo vpark up dn sel_off sel_ref sel_x park
-+ DOFF SOFF DREF SREF DX SX cvc_rst vo sF
++ DOFF SOFF DREF SREF DX SX cvc_rst vo sF pd
 
 * drive buffer onto the force and sense buses
-xdrv VDD VSS ib_drv vcm vhi vlo up dn dF dS drv_buf
+xdrv VDD VSS ib_drv vcm vhi vlo up dn dF dS pd drv_buf
 
 * one switch bank per capacitor
 xsw_off VDD VSS sel_off park DOFF SOFF dF dS sF sS vpark sw_cap

@@ -11,11 +11,11 @@ xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
 * charge path
 xcore VDD VSS ib_drv ib_cvc vcm vhi vlo vpark up dn sel_off sel_ref sel_x park
-+ DOFF SOFF DREF SREF DX SX cvc_rst vo sF cvc_core
++ DOFF SOFF DREF SREF DX SX cvc_rst vo sF PD cvc_core
 xcf sF vo sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 m=10
 
 * sampled packets, integrator and comparator
-xpump VDD VSS vo vcmi vsmp sum sample1 sample2 pump1 pump2 pump_pol sc_pump
+xpump VDD VSS vo vcmi vsmp sum sample1 sample2 pump1 pump2 pump_pol PD sc_pump
 xota  VDD VSS ib_ota vcmi sum vint int_rst int_ota
 xcint sum vint sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 xiint VDD VSS ib_int q sum iint

@@ -1,6 +1,11 @@
 * Drive buffer: class-AB push-pull with current gain into the output gates
-*.pininfo VDD:B VSS:B ibn:I vcm:I vhi:I vlo:I up:I dn:I dF:O dS:I
-.subckt drv_buf VDD VSS ibn vcm vhi vlo up dn dF dS
+*.pininfo VDD:B VSS:B ibn:I vcm:I vhi:I vlo:I up:I dn:I dF:O dS:I pd:I
+.subckt drv_buf VDD VSS ibn vcm vhi vlo up dn dF dS pd
+
+* power-down header
+* XMP3 alone leaks about 0.35 uA at ff_hot into the grounded sensors, so its side of the output
+* stage sits on a switched rail. XMB3, XMP1 and XMP2 share it to keep the 32:1 mirror and the bleed exact.
+XMH1 vdd_drive pd VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=100 nf=20 m=30 ; about 1 mV at the 0.82 mA idle, hvt leaks a few nA in pd
 
 * select logic
 XML1 upn up VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter, one transmission gate load
@@ -12,7 +17,7 @@ XML6 cm dn nor VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR series pull-up
 XML7 cm up VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR pull-down
 XML8 cm dn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR pull-down
 XML9 cmn cm VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter, one transmission gate load
-XML10 cmn cm VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up
+XML10 cmn cm vdd_drive VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up, gated rail, cmn is low in pd
 
 * reference mux
 XMS1 ref up vhi VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ; with the lvt PMOS about 3 kOhm at ss_cold into a 0.6 pF gate
@@ -25,7 +30,7 @@ XMS6 ref cmn vcm VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ; lvt PMOS half
 * bias
 XMB1 ibn ibn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2 ; reference diode, 5 uA a unit, small units keep the gate nodes light
 XMB2 bp ibn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=4 ; 20 uA into the PMOS diode
-XMB3 bp bp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=4 ; PMOS diode, 5 uA a unit
+XMB3 bp bp vdd_drive VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=4 ; PMOS diode, 5 uA a unit
 
 * input pair
 XMT tail ibn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=80 ; 400 uA tail, 360 uA at its low drain voltage
@@ -33,9 +38,9 @@ XM1 gp ref tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=20 m=2 ; 4 mS at 
 XM2 gq dS tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=20 m=2 ; matched to XM1
 
 * PMOS output drive
-XMP1 gp gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ; diode takes 20 uA of the 180 uA, the rest goes to the bleed
-XMP2 gp bp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=32 ; 160 uA bleed, current gain of 9 into the diode
-XMP3 dF gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=16 m=2 ; 32 x the diode, 0.64 mA idle, its gm sets the D pin impedance
+XMP1 gp gp vdd_drive VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ; diode takes 20 uA of the 180 uA, the rest goes to the bleed
+XMP2 gp bp vdd_drive VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=32 ; 160 uA bleed, current gain of 9 into the diode
+XMP3 dF gp vdd_drive VDD sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=16 m=2 ; 32 x the diode, 0.64 mA idle, its gm sets the D pin impedance
 
 * NMOS output drive
 XMP4 gq gq VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=40 nf=8 ; diode, 180 uA, not minimum length so the copy holds with 0.6 V of Vds difference

@@ -2,16 +2,21 @@
 *.pininfo VDD:B VSS:B sel:I pd:I D:B S:B dF:B dS:B sF:B sS:B vpark:B
 .subckt sw_cap VDD VSS sel pd D S dF dS sF sS vpark
 
+* gated rail for the pull-ups of nodes that are low in pd
+* Every node on this rail is held low by its NMOS while pd is high, so the rail may float then.
+* Without it the off standard PMOS leaks about 0.9 uA a bank at ff_hot, mostly XMA10.
+XMH1 vdd_gate pd VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=80 nf=16 ; 4 x the XMA10 pull-up it feeds, hvt leaks under 1 nA in pd
+
 * input inverters
 XML1 seln sel VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter, two gate loads
 XML2 seln sel VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up
 XML3 pdn pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter
-XML4 pdn pd VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up
+XML4 pdn pd vdd_gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up, gated rail, pdn is low in pd
 XML5 pdx pdn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ; buffer for the ground switches
 XML6 pdx pdn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ; buffer pull-up
 
 * select request, waits for the park switches to open
-XMA1 a1 seln VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
+XMA1 a1 seln vdd_gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMA2 a2 pd a1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMA3 request park a2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMA4 request seln VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR3 pull-down
@@ -20,10 +25,10 @@ XMA6 request park VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR3 pull-do
 XMA7 onn request VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ; drives 3200 um of switch PMOS gate, about 11 pF
 XMA8 onn request VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=16 ; pull-up of the same
 XMA9 on onn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ; drives 300 um of switch NMOS gate
-XMA10 on onn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ; pull-up of the same
+XMA10 on onn vdd_gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ; pull-up of the same, gated rail, on is low in pd
 
 * park request, waits for the select switches to open
-XMK1 k1 sel VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
+XMK1 k1 sel vdd_gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMK2 k2 pd k1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMK3 parkreq on k2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ; NOR3 series pull-up
 XMK4 parkreq sel VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR3 pull-down
@@ -32,7 +37,7 @@ XMK6 parkreq on VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; NOR3 pull-down
 XMK7 parkn parkreq VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter, small switches only
 XMK8 parkn parkreq VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up
 XMK9 park parkn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ; inverter, small switches only
-XMK10 park parkn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up
+XMK10 park parkn vdd_gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ; inverter pull-up, gated rail, park is low in pd
 
 * force switches
 XSD1 D on dF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=100 nf=20 ; 640 Ohm at 0.9 V and ss_cold, helps the low levels
