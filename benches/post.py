@@ -35,6 +35,8 @@ def worst_deviation_pct(points):
 
 def first_settled(cycles, release, tolerance):
     """Time from release to the end of the first cycle within tolerance of the last cycle's M."""
+    if len(cycles) < 2:
+        raise PeriodError(f"{len(cycles)} cycles after the discarded one, wake needs 2 or more")
     settled = cycles[-1].m
     for cycle in cycles[:-1]:
         if abs(cycle.m - settled) <= tolerance:

@@ -40,3 +40,8 @@ def test_wake_takes_the_first_settled_cycle():
 def test_wake_without_a_settled_cycle_fails():
     with pytest.raises(PeriodError):
         first_settled([cycle(100, 0.40), cycle(170, 0.45), cycle(240, 0.5)], 5e-6, 0.005)
+
+
+def test_wake_with_one_cycle_fails():
+    with pytest.raises(PeriodError):
+        first_settled([cycle(100, 0.5)], 5e-6, 0.005)
