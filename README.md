@@ -22,8 +22,69 @@ relaxation oscillator, eight phases per capacitor over C_off, C_ref and C_x.
 
 All figures below come from the schematic netlists (xschem, with junction areas and estimated wire
 loads) simulated in ngspice through `signoff`, with the sequencer running in Icarus through d_cosim.
-Nothing is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
-RESULTS_TABLE
+Nothing is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The
+table is the one that `signoff run signoff/hygro.toml` wrote (build/signoff/hygro/spec/table.md) in a
+fresh clone, on the commit that added the power-down headers; "Where" is the corner of the worst value,
+and "Least" and "Greatest" span the four corners (tt, ss_cold, ss_hot, ff_hot). Rows marked "not
+measured" lost at least one run; their figures and reasons are in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| M at C_x = 250 pF, R_x open (ideal 0.5), typical | at least 0.497, at most 0.503 | 0.50157 |  | tt | 0.50157 | 0.50157 | met on the schematic |
+| M at C_x = 250 pF, R_x open (ideal 0.5) | at least 0.497, at most 0.503 | 0.59292 |  | ss_cold | 0.50157 | 0.59292 | missed on the schematic |
+| leakage error at C_x = 250 pF, R_x = 500 kOhm against open, extracted | at most 0.6 | 0.47862 | pF | ss_cold | 0.30476 | 0.47862 | met on the schematic |
+| leakage error at 500 kOhm over fixed-seed mismatch, typical | at most 0.6 |  | pF |  |  |  | not measured |
+| largest deviation of M from the ideal line at 210, 250 and 290 pF, extracted | at most 0.3 |  | % of span |  |  |  | not measured |
+| change of M from 1.62 V to 1.98 V | at most 0.2 | 0.084918 | % of span | ss_cold | 0.027823 | 0.084918 | met on the schematic |
+| pd release to the first M within 0.5 % of span of settled | at most 250 |  | us |  |  |  | not measured |
+| supply current in power-down, CLK stopped (the specification's case is fast and 85 C) | at most 500 | 314.44 | nA | ff_hot | 4.3619 | 314.44 | met on the schematic |
+| average supply current while converting | at most 6 | 5.6572 | mA | tt | 5.6572 | 5.6572 | met on the schematic |
+| the model's M against the transistors at 250 pF and 500 kOhm | at most 0.2 |  | % of span |  |  |  | not measured |
+| CVC amplifier loop with 300 pF at its input | at least 60 | 95.845 | deg | ff_hot | 95.845 | 97.433 | met on the schematic |
+| drive buffer loop into 300 pF | at least 60 | 69.177 | deg | ss_cold | 69.177 | 73.839 | met on the schematic |
+| integrator OTA loop with C_int = 10 pF | at least 60 | 61.385 | deg | ff_hot | 61.385 | 70.049 | met on the schematic |
+| worst bias current over settled, 20 us after each start (fast and slow supply ramps, pd release) | at least 0.95, at most 1.05 | 0.9985 |  | ss_hot | 0.9985 | 1.0007 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| leakage error at C_x = 250 pF, R_x = 200 kOhm against open | at most 1 | 0.91019 | pF | ss_hot | 0.62624 | 0.91019 | met on the schematic (stretch) |
+| per-cycle jitter of M, from .noise, as capacitance | at most 0.05 | 0.11794 | pF rms | ff_hot | 0.088325 | 0.11794 | missed on the schematic (stretch) |
+| V_cm settled, at every corner (review R4) | at least 0.75, at most 0.85 | 0.77896 | V | ss_hot | 0.77896 | 0.8178 | met on the schematic |
+| C-dependent charge missing at the sample instant, 200 against 300 pF (review R1, R2) | at most 0.05 | 0.045071 | % of span | ss_hot | 0.0033036 | 0.045071 | met on the schematic |
+| CVC loop with 200 pF at its input (review R9) | at least 60 | 94.429 | deg | ff_hot | 94.429 | 95.74 | met on the schematic |
+| CVC loop with the sensor open (review R9) | at least 60 | 57.1 | deg | ss_cold | 57.1 | 75.22 | missed on the schematic |
+| CVC loop in reset (review R9) | at least 60 | 95.462 | deg | ff_hot | 95.462 | 96.357 | met on the schematic |
+| drive loop into 200 pF returning through the CVC (review R12) | at least 60 | 67.106 | deg | ss_cold | 67.106 | 72.952 | met on the schematic |
+| drive loop with the sensor open (review R12) | at least 60 | 55.832 | deg | ss_cold | 55.832 | 65.221 | missed on the schematic |
+| drive loop into 300 pF with the CVC in reset (review R12) | at least 60 | 69.321 | deg | ss_cold | 69.321 | 74.055 | met on the schematic |
+| comparator trip delay on a 70 mV/us ramp | at least 0, at most 100 | 90.421 | ns | ss_hot | 59.572 | 90.421 | met on the schematic |
+| last CLK activity to the plates parking (review R10) | at least 2, at most 8 | 6.4707 | us | ss_hot | 3.9432 | 6.4707 | met on the schematic |
+| pd_ctl's own current in power-down, CLK stopped | at most 20 | 0.20788 | nA | ff_hot | 0.018688 | 0.20788 | met on the schematic |
+| PD falling to the sequencer's reset release, after its rail is up (review R11) | at least 0.1, at most 5 | 0.6918 | us | ff_hot | 0.6918 | 1.1471 | met on the schematic |
+| OUT edges after CLK stops inside a drive window (review R10) | at least 4 | 11 |  | tt | 11 | 11 | met on the schematic |
+| DC left across any capacitor at the end of the clock-stop run (review R10) | at most 1 | 0.32171 | mV | tt | 0.32171 | 0.32171 | met on the schematic |
+| T_ref / T_off with SX shorted to VSS, within 2 % of the 1.188 of a good sensor at tt (review R6) | at least 1.164, at most 1.212 | 1.1903 |  | tt | 1.1903 | 1.1903 | met on the schematic |
+| ERR with SX shorted to VSS (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| lowest V_cm with SX shorted to VSS (review R6) | at least 0.75 | 0.79021 | V | tt | 0.79021 | 0.79021 | met on the schematic |
+| T_ref / T_off with DX shorted to VDD, within 2 % of the 1.188 of a good sensor at tt (review R6) | at least 1.164, at most 1.212 | 1.186 |  | tt | 1.186 | 1.186 | met on the schematic |
+| ERR with DX shorted to VDD (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| lowest V_cm with DX shorted to VDD (review R6) | at least 0.75 | 0.79728 | V | tt | 0.79728 | 0.79728 | met on the schematic |
+
+The main function at typical: T_off = 19.846 us, T_ref = 23.570 us, T_x = 21.714 us and M = 0.50157
+at 250 pF with R_x open (the valid cycle after the discarded one). The same bench gave 0.50250 at
+ss_hot and 0.50257 at ff_hot. At ss_cold the sequencer lost an OUT edge and M read 0.593; the same loss
+broke linearity at ss_hot and ff_hot, three of the four wake runs and one mismatch sample of leak (see
+`doc/notes/lost-edge.md`). Where the runs were whole, linearity was 0.097 % of span at tt and 0.157 %
+at ss_cold, the supply row 0.028 to 0.085 % of span, leakage at 500 kOhm 0.30 to 0.48 pF, and wake
+124 us at ff_hot.
+
+The whole signoff run took 3463 s of wall time on 8 cores. Its longest runs are the 400 us benches
+(lin, leak, supply), about 25 minutes each at a 4 ns step limit with eight runs side by side; a 225 us
+`sim` run takes 8 to 10 minutes alone.
 
 ## Use
 

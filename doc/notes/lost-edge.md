@@ -1,7 +1,7 @@
 # Lost OUT edges in the whole-circuit runs
 
-In six of the 29 whole-circuit runs of the first complete signoff run (sim at ss_cold, lin at ss_hot
-and ff_hot, wake at tt and ss_cold, leak's first mismatch sample) the sequencer running in Icarus did
+In seven of the 28 whole-circuit runs of the first complete signoff run (sim at ss_cold, lin at ss_hot
+and ff_hot, wake at tt, ss_cold and ss_hot, leak's first mismatch sample) the sequencer running in Icarus did
 not register one OUT edge. Each time SEL/PH kept their label across the edge and the next phase had
 no packet (it lasted as long as a bare integrator ramp, 1.2 to 1.9 us). From then on the phase count
 was one off against q, so every packet was pumped with the polarity that shortens its phase, and the
