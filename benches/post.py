@@ -78,7 +78,7 @@ def shorted_pin_figures(data, vdd):
     start, t_off = offs[0][1], offs[0][2]
     refs = [run for run in runs if run[0] == 1 and run[1] > start]
     if not refs:
-        raise PeriodError("no whole C_ref run after the second C_off run")
+        raise PeriodError("no whole C_ref run after the first C_off run")
     awake = [k for k, t in enumerate(times) if t >= start]
     return {"t_ref_over_off": refs[0][2] / t_off, "err": float(data["err"][-1] > vdd / 2),
             "vcm_min_v": min(data["xafe.vcm"][k] for k in awake),
