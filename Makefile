@@ -5,8 +5,7 @@ HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-CELLS := $(basename $(notdir $(wildcard xschem/*.cir)))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIG := signoff/hygro.toml
@@ -14,19 +13,13 @@ CORNER ?= tt
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx0=$(RX) --at rx1=$(RX) --at rx2=$(RX)) \
           $(if $(CX),--at cx0=$(CX) --at cx1=$(CX) --at cx2=$(CX))
 
-.PHONY: all schematics netlist rtl synth build sim wake test clean
+.PHONY: all netlist rtl synth build sim wake test clean
 
 all: build
 
 build: netlist rtl synth
 
-schematics: $(SCHEMATICS)
-
 netlist: $(NETLISTS)
-
-# The schematics are drawn from each cell's source and committed with it.
-xschem/%.sch: xschem/%.cir tools/sch_from_spice.py
-	$(PYTHON) tools/sch_from_spice.py $< > $@.tmp && mv $@.tmp $@
 
 # Each run keeps its undo in memory, so runs started together do not collide.
 build/netlist/%.spice: xschem/%.sch
@@ -43,6 +36,9 @@ build/rtl/hygro_seq_cosim.vvp: rtl/hygro_seq.sv rtl/hygro_seq_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # sequencer on the kit's standard cells, for the pd bench
+# Yosys's write_spice lists a cell's pins in its Liberty order and leaves out the power pins, while the
+# kit's SPICE cells take VGND VNB VPB VPWR among their pins in an order of their own, so the mapped
+# netlist is written by tools/gates_to_spice.py from Yosys's JSON.
 synth: build/netlist/hygro_seq_gates.spice
 
 build/synth/hygro_seq.json: rtl/hygro_seq.sv rtl/synth.ys

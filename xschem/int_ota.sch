@@ -4,157 +4,170 @@ K {}
 V {}
 S {}
 E {}
-T {int_ota: drawn by tools/sch_from_spice.py from int_ota.cir; edit that file} -40 -160 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ibn}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vcmi}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=sum}
-C {devices/opin.sym} -400 200 0 0 {name=p6 lab=out}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=rst}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2}
-N 20 -30 20 -50 {lab=ibn}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l16 lab=ibn}
-N -20 0 -40 0 {lab=ibn}
-C {devices/lab_pin.sym} -40 0 0 1 {name=l18 lab=ibn}
-N 20 30 20 50 {lab=VSS}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l20 lab=VSS}
-N 20 0 40 0 {lab=VSS}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l22 lab=VSS}
-T {10 uA reference diode, long for mirror accuracy} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M5 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2 mult=5}
-N 580 -30 580 -50 {lab=tail}
-C {devices/lab_pin.sym} 580 -50 0 0 {name=l26 lab=tail}
-N 540 0 520 0 {lab=ibn}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l28 lab=ibn}
-N 580 30 580 50 {lab=VSS}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l30 lab=VSS}
-N 580 0 600 0 {lab=VSS}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l32 lab=VSS}
-T {50 uA tail, set by the input noise} 500 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M7 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2 mult=15}
-N 1140 -30 1140 -50 {lab=out}
-C {devices/lab_pin.sym} 1140 -50 0 0 {name=l36 lab=out}
-N 1100 0 1080 0 {lab=ibn}
-C {devices/lab_pin.sym} 1080 0 0 1 {name=l38 lab=ibn}
-N 1140 30 1140 50 {lab=VSS}
-C {devices/lab_pin.sym} 1140 50 0 0 {name=l40 lab=VSS}
-N 1140 0 1160 0 {lab=VSS}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l42 lab=VSS}
-T {150 uA second-stage sink} 1060 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 0 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=1 W=32 nf=8}
-N 1700 -30 1700 -50 {lab=mirror}
-C {devices/lab_pin.sym} 1700 -50 0 0 {name=l46 lab=mirror}
-N 1660 0 1640 0 {lab=sum}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l48 lab=sum}
-N 1700 30 1700 50 {lab=tail}
-C {devices/lab_pin.sym} 1700 50 0 0 {name=l50 lab=tail}
-N 1700 0 1720 0 {lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l52 lab=VSS}
-T {0.5 mS at 25 uA near weak inversion, lvt for tail headroom at ss_cold} 1620 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 0 0 0 {name=M2 model=nfet_01v8_lvt spiceprefix=X L=1 W=32 nf=8}
-N 2260 -30 2260 -50 {lab=first}
-C {devices/lab_pin.sym} 2260 -50 0 0 {name=l56 lab=first}
-N 2220 0 2200 0 {lab=vcmi}
-C {devices/lab_pin.sym} 2200 0 0 1 {name=l58 lab=vcmi}
-N 2260 30 2260 50 {lab=tail}
-C {devices/lab_pin.sym} 2260 50 0 0 {name=l60 lab=tail}
-N 2260 0 2280 0 {lab=VSS}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l62 lab=VSS}
-T {matched to XM1} 2180 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2}
-N 20 390 20 410 {lab=mirror}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l66 lab=mirror}
-N -20 360 -40 360 {lab=mirror}
-C {devices/lab_pin.sym} -40 360 0 1 {name=l68 lab=mirror}
-N 20 330 20 310 {lab=VDD}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l70 lab=VDD}
-N 20 360 40 360 {lab=VDD}
-C {devices/lab_pin.sym} 40 360 0 0 {name=l72 lab=VDD}
-T {mirror load, lvt so the pair keeps 0.3 V at 1.62 V} -60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 360 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2}
-N 580 390 580 410 {lab=first}
-C {devices/lab_pin.sym} 580 410 0 0 {name=l76 lab=first}
-N 540 360 520 360 {lab=mirror}
-C {devices/lab_pin.sym} 520 360 0 1 {name=l78 lab=mirror}
-N 580 330 580 310 {lab=VDD}
-C {devices/lab_pin.sym} 580 310 0 0 {name=l80 lab=VDD}
-N 580 360 600 360 {lab=VDD}
-C {devices/lab_pin.sym} 600 360 0 0 {name=l82 lab=VDD}
-T {matched to XM3} 500 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 360 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2 mult=6}
-N 1140 390 1140 410 {lab=out}
-C {devices/lab_pin.sym} 1140 410 0 0 {name=l86 lab=out}
-N 1100 360 1080 360 {lab=first}
-C {devices/lab_pin.sym} 1080 360 0 1 {name=l88 lab=first}
-N 1140 330 1140 310 {lab=VDD}
-C {devices/lab_pin.sym} 1140 310 0 0 {name=l90 lab=VDD}
-N 1140 360 1160 360 {lab=VDD}
-C {devices/lab_pin.sym} 1160 360 0 0 {name=l92 lab=VDD}
-T {150 uA at XM4 current density, no systematic offset} 1060 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1680 360 0 0 {name=Rz model=res_high_po_0p35 spiceprefix=X L=0.5}
-N 1680 390 1680 410 {lab=first}
-C {devices/lab_pin.sym} 1680 410 0 0 {name=l96 lab=first}
-N 1680 330 1680 310 {lab=zero}
-C {devices/lab_pin.sym} 1680 310 0 0 {name=l98 lab=zero}
-N 1660 360 1640 360 {lab=VSS}
-C {devices/lab_pin.sym} 1640 360 0 1 {name=l100 lab=VSS}
-T {1.7 kOhm, zero moved into the left half plane} 1620 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cc model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
-N 2240 330 2240 310 {lab=zero}
-C {devices/lab_pin.sym} 2240 310 0 0 {name=l104 lab=zero}
-N 2240 390 2240 410 {lab=out}
-C {devices/lab_pin.sym} 2240 410 0 0 {name=l106 lab=out}
-T {2.5 pF, crossover at about 25 MHz} 2180 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M8 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1}
-N 20 690 20 670 {lab=rstn}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l110 lab=rstn}
-N -20 720 -40 720 {lab=rst}
-C {devices/lab_pin.sym} -40 720 0 1 {name=l112 lab=rst}
-N 20 750 20 770 {lab=VSS}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l114 lab=VSS}
-N 20 720 40 720 {lab=VSS}
-C {devices/lab_pin.sym} 40 720 0 0 {name=l116 lab=VSS}
-T {reset inverter} -60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 720 0 0 {name=M9 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
-N 580 750 580 770 {lab=rstn}
-C {devices/lab_pin.sym} 580 770 0 0 {name=l120 lab=rstn}
-N 540 720 520 720 {lab=rst}
-C {devices/lab_pin.sym} 520 720 0 1 {name=l122 lab=rst}
-N 580 690 580 670 {lab=VDD}
-C {devices/lab_pin.sym} 580 670 0 0 {name=l124 lab=VDD}
-N 580 720 600 720 {lab=VDD}
-C {devices/lab_pin.sym} 600 720 0 0 {name=l126 lab=VDD}
-T {reset inverter} 500 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 720 0 0 {name=M10 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
-N 1140 690 1140 670 {lab=out}
-C {devices/lab_pin.sym} 1140 670 0 0 {name=l130 lab=out}
-N 1100 720 1080 720 {lab=rst}
-C {devices/lab_pin.sym} 1080 720 0 1 {name=l132 lab=rst}
-N 1140 750 1140 770 {lab=sum}
-C {devices/lab_pin.sym} 1140 770 0 0 {name=l134 lab=sum}
-N 1140 720 1160 720 {lab=VSS}
-C {devices/lab_pin.sym} 1160 720 0 0 {name=l136 lab=VSS}
-T {reset gate, lvt to conduct at 0.8 V from 1.62 V} 1060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=M11 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
-N 1700 750 1700 770 {lab=out}
-C {devices/lab_pin.sym} 1700 770 0 0 {name=l140 lab=out}
-N 1660 720 1640 720 {lab=rstn}
-C {devices/lab_pin.sym} 1640 720 0 1 {name=l142 lab=rstn}
-N 1700 690 1700 670 {lab=sum}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l144 lab=sum}
-N 1700 720 1720 720 {lab=VDD}
-C {devices/lab_pin.sym} 1720 720 0 0 {name=l146 lab=VDD}
-T {reset gate, PMOS half} 1620 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2240 720 0 0 {name=Cw1 value=20f}
-N 2240 690 2240 670 {lab=sum}
-C {devices/lab_pin.sym} 2240 670 0 0 {name=l150 lab=sum}
-N 2240 750 2240 770 {lab=VSS}
-C {devices/lab_pin.sym} 2240 770 0 0 {name=l152 lab=VSS}
-T {wire load, 100 um to C_int, pump and iint} 2180 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1080 0 0 {name=Cw2 value=30f}
-N 0 1050 0 1030 {lab=out}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l156 lab=out}
-N 0 1110 0 1130 {lab=VSS}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l158 lab=VSS}
-T {wire load, 150 um to C_int and comparator} -60 1150 0 0 0.2 0.2 {}
+T {Integrator OTA: two-stage Miller, lvt NMOS input} -1000 -570 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -1000 -450 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -1000 300 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -1000 100 0 0 {name=p3 lab=ibn}
+C {devices/ipin.sym} -1000 200 0 0 {name=p4 lab=vcmi}
+C {devices/ipin.sym} -1000 0 0 0 {name=p5 lab=sum}
+C {devices/opin.sym} 1260 0 0 0 {name=p6 lab=out}
+C {devices/ipin.sym} -1000 -200 0 0 {name=p7 lab=rst}
+N -1000 -450 880 -450 {lab=VDD}
+N -1000 300 1060 300 {lab=VSS}
+
+T {reset switch} -960 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -410 0 0 {name=M9 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N -680 -440 -680 -450 {lab=VDD}
+N -680 -410 -640 -410 {lab=VDD}
+C {devices/lab_pin.sym} -640 -410 0 1 {name=l1 lab=VDD}
+N -680 -380 -680 -350 {lab=rstn}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -290 0 0 {name=M8 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1}
+N -680 -350 -680 -320 {lab=rstn}
+N -680 -260 -680 -240 {lab=VSS}
+C {devices/lab_pin.sym} -680 -240 0 1 {name=l2 lab=VSS}
+N -680 -290 -640 -290 {lab=VSS}
+C {devices/lab_pin.sym} -640 -290 0 1 {name=l3 lab=VSS}
+N -720 -410 -740 -410 {lab=rst}
+N -740 -410 -740 -290 {lab=rst}
+N -740 -290 -720 -290 {lab=rst}
+N -740 -290 -740 -200 {lab=rst}
+N -1000 -200 -740 -200 {lab=rst}
+N -740 -200 -530 -200 {lab=rst}
+T {reset inverter} -900 -370 0 0 0.2 0.2 {}
+N -680 -350 -210 -350 {lab=rstn}
+N -210 -350 -210 -200 {lab=rstn}
+N -210 -200 -230 -200 {lab=rstn}
+C {devices/lab_wire.sym} -300 -350 0 0 {name=l4 lab=rstn}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -510 -200 0 0 {name=M10 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
+N -490 -200 -450 -200 {lab=VSS}
+C {devices/lab_pin.sym} -450 -200 0 1 {name=l5 lab=VSS}
+T {reset gate, lvt to conduct
+at 0.8 V from 1.62 V} -480 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -200 2 0 {name=M11 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
+N -270 -200 -310 -200 {lab=VDD}
+C {devices/lab_pin.sym} -310 -200 0 0 {name=l6 lab=VDD}
+T {reset gate, PMOS half} -190 -215 0 0 0.2 0.2 {}
+N -490 -230 -380 -230 {lab=out}
+N -380 -230 -270 -230 {lab=out}
+N -380 -230 -380 -250 {lab=out}
+C {devices/lab_pin.sym} -380 -250 0 1 {name=l7 lab=out}
+N -490 -170 -270 -170 {lab=sum}
+N -490 -170 -490 0 {lab=sum}
+
+N -1000 0 -850 0 {lab=sum}
+N -850 0 -490 0 {lab=sum}
+N -490 0 -20 0 {lab=sum}
+C {devices/capa.sym} -850 30 0 0 {name=Cw1 value=20f}
+N -850 60 -850 80 {lab=VSS}
+C {devices/lab_pin.sym} -850 80 0 1 {name=l8 lab=VSS}
+T {wire load, 100 um to
+C_int, pump and iint} -790 15 0 0 0.2 0.2 {}
+
+T {bias} -420 160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -150 150 0 1 {name=M0 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2}
+N -1000 100 -170 100 {lab=ibn}
+N -170 100 -170 120 {lab=ibn}
+N -170 100 -110 100 {lab=ibn}
+N -110 100 -110 150 {lab=ibn}
+N -130 150 -110 150 {lab=ibn}
+N -110 150 110 150 {lab=ibn}
+N -170 180 -170 300 {lab=VSS}
+N -170 150 -210 150 {lab=VSS}
+C {devices/lab_pin.sym} -210 150 0 0 {name=l9 lab=VSS}
+T {10 uA reference diode,
+long for mirror accuracy} -420 200 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 130 150 0 0 {name=M5 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2 mult=5}
+N 150 80 150 120 {lab=tail}
+N 150 180 150 300 {lab=VSS}
+N 150 150 190 150 {lab=VSS}
+C {devices/lab_pin.sym} 190 150 0 1 {name=l10 lab=VSS}
+T {50 uA tail, set by the input noise} 160 195 0 0 0.2 0.2 {}
+
+T {input pair} -240 -140 0 0 0.3 0.3 {}
+T {sum on the diode side,
+so out inverts sum} -240 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=1 W=32 nf=8}
+N 20 30 20 80 {lab=tail}
+N 20 80 150 80 {lab=tail}
+N 150 80 280 80 {lab=tail}
+C {devices/lab_wire.sym} 120 80 0 0 {name=l11 lab=tail}
+N 20 0 60 0 {lab=VSS}
+C {devices/lab_pin.sym} 60 0 0 1 {name=l12 lab=VSS}
+N 20 -30 20 -270 {lab=mirror}
+T {0.5 mS at 25 uA near weak inversion,
+lvt for tail headroom at ss_cold} -240 -65 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 1 {name=M2 model=nfet_01v8_lvt spiceprefix=X L=1 W=32 nf=8}
+N 280 30 280 80 {lab=tail}
+N 280 0 240 0 {lab=VSS}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l13 lab=VSS}
+N 320 0 340 0 {lab=vcmi}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l14 lab=vcmi}
+N 280 -30 280 -180 {lab=first}
+N 280 -180 280 -300 {lab=first}
+T {matched to M1} 330 20 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -330 0 1 {name=M3 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2}
+N 20 -360 20 -450 {lab=VDD}
+N 20 -330 -20 -330 {lab=VDD}
+C {devices/lab_pin.sym} -20 -330 0 0 {name=l15 lab=VDD}
+N 20 -270 20 -300 {lab=mirror}
+N 20 -270 100 -270 {lab=mirror}
+N 100 -270 100 -330 {lab=mirror}
+N 60 -330 100 -330 {lab=mirror}
+N 100 -330 240 -330 {lab=mirror}
+C {devices/lab_wire.sym} 90 -270 0 0 {name=l16 lab=mirror}
+T {mirror load, lvt so the pair
+keeps 0.3 V at 1.62 V} -180 -290 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -330 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2}
+N 280 -360 280 -450 {lab=VDD}
+N 280 -330 320 -330 {lab=VDD}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l17 lab=VDD}
+T {matched to M3} 300 -295 0 0 0.2 0.2 {}
+
+T {second stage} 900 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -180 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X L=1 W=8 nf=2 mult=6}
+N 880 -210 880 -450 {lab=VDD}
+N 880 -180 920 -180 {lab=VDD}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l18 lab=VDD}
+N 280 -180 540 -180 {lab=first}
+N 540 -180 840 -180 {lab=first}
+C {devices/lab_wire.sym} 800 -180 0 0 {name=l19 lab=first}
+N 880 -150 880 0 {lab=out}
+T {150 uA at M4 current density,
+no systematic offset} 990 -200 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 860 150 0 0 {name=M7 model=nfet_01v8 spiceprefix=X L=2 W=4 nf=2 mult=15}
+N 880 0 880 40 {lab=out}
+N 880 40 880 120 {lab=out}
+N 880 180 880 300 {lab=VSS}
+N 880 150 920 150 {lab=VSS}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l20 lab=VSS}
+N 840 150 810 150 {lab=ibn}
+C {devices/lab_pin.sym} 810 150 0 0 {name=l21 lab=ibn}
+T {150 uA second-stage sink} 890 195 0 0 0.2 0.2 {}
+
+T {Miller compensation} 400 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 -120 2 0 {name=Rz model=res_high_po_0p35 spiceprefix=X L=0.5}
+N 540 -180 540 -150 {lab=first}
+N 540 -90 540 -50 {lab=zero}
+C {devices/lab_wire.sym} 540 -60 0 0 {name=l22 lab=zero}
+N 560 -120 600 -120 {lab=VSS}
+C {devices/lab_pin.sym} 600 -120 0 1 {name=l23 lab=VSS}
+T {1.7 kOhm, zero moved
+into the left half plane} 660 -135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -20 0 0 {name=Cc model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+N 540 10 540 40 {lab=out}
+N 540 40 880 40 {lab=out}
+T {2.5 pF, crossover
+at about 25 MHz} 660 -35 0 0 0.2 0.2 {}
+
+N 880 0 1060 0 {lab=out}
+N 1060 0 1260 0 {lab=out}
+C {devices/capa.sym} 1060 30 0 0 {name=Cw2 value=30f}
+N 1060 60 1060 300 {lab=VSS}
+T {wire load, 150 um to
+C_int and comparator} 1120 15 0 0 0.2 0.2 {}
