@@ -56,14 +56,17 @@ def labels_at(times, columns, edge_times, threshold):
 
 
 def cycles_from_edges(edge_times, labels):
-    """Complete cycles: 24 consecutive intervals labelled C_off 0-7, C_ref 0-7, C_x 0-7."""
+    """Whole cycles: 24 consecutive intervals labelled C_off 0-7, C_ref 0-7, C_x 0-7, followed by C_off 0.
+
+    The sequencer marks a restarted cycle only after its damaged edge, so a cycle counts once the
+    interval after it has started as the next cycle's first phase."""
     if len(edge_times) != len(labels):
         raise PeriodError("edge and label counts differ")
     expected = [(capacitor, phase) for capacitor in range(3) for phase in range(PHASES)]
     found = []
     k = 1
-    while k + 23 < len(edge_times):
-        if [labels[k + j] for j in range(24)] == expected:
+    while k + 24 < len(edge_times):
+        if [labels[k + j] for j in range(24)] == expected and labels[k + 24] == expected[0]:
             lengths = [edge_times[k + j] - edge_times[k + j - 1] for j in range(24)]
             totals = [sum(lengths[PHASES * c:PHASES * (c + 1)]) for c in range(3)]
             found.append(Cycle(edge_times[k - 1], edge_times[k + 23], *totals))

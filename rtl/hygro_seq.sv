@@ -4,17 +4,16 @@
 // of C_off, C_ref and C_x make one 24-phase cycle. Each phase pumps the packet that the CVC sampled
 // during the phase before, while the CVC samples the next phase's packet on the other C_o, so the CVC
 // works one phase ahead. After reset the sequencer waits WAKE_CYCLES with the integrator in reset, then
-// starts a cycle at the first falling edge of q; a phase longer than WATCHDOG_CYCLES sets ERR and
-// restarts the cycle. The first DISCARD_CYCLES cycles after wake run while the references still
-// settle, and RDY rises at the end of the first cycle after them.
+// starts a cycle at the first falling edge of q. A phase longer than WATCHDOG_CYCLES sets ERR and
+// restarts the cycle; a phase shorter than the CVC's job, or a q level that disagrees with the phase
+// count (a lost or extra edge), restarts it without ERR, and the label SEL = 3 marks the restart.
+// RDY rises once the first cycle after wake is whole.
 
 `timescale 10ns / 10ns
 
 module hygro_seq #(
   parameter int WAKE_CYCLES     = 400,
-  parameter int WATCHDOG_CYCLES = 400,
-  parameter int LABEL_DELAY     = 8,
-  parameter int DISCARD_CYCLES  = 1
+  parameter int WATCHDOG_CYCLES = 400
 ) (
   input  logic       clk,
   input  logic       rst_n,          // RST_N pin
@@ -32,7 +31,7 @@ module hygro_seq #(
   output logic       pump_pol,
   output logic       int_rst,
 
-  output logic [1:0] sel,            // SEL: capacitor of the interval that the next OUT edge ends
+  output logic [1:0] sel,            // SEL: capacitor of the interval that the next OUT edge ends, 3 for none
   output logic [2:0] ph,             // PH: its phase
   output logic       rdy,
   output logic       err,
@@ -50,6 +49,10 @@ module hygro_seq #(
   localparam int STEP_SAMPLE    = 8;
   localparam int STEP_DRIVE_END = 9;
   localparam int STEP_RST_ON    = 10;
+
+  // Labels change once the CVC's job is over, so an edge that comes sooner still carries the old label.
+  localparam int LABEL_DELAY    = STEP_RST_ON + 1;
+  localparam logic [1:0] SEL_NONE = 2'd3;
 
   typedef enum logic [1:0] {WAKE, ARM, RUN} state_t;
 
@@ -122,10 +125,17 @@ module hygro_seq #(
   logic [4:0] phase;                 // phase being ramped
   logic [4:0] job_phase;             // phase whose packet the CVC samples
   logic       pump_active;           // phase has a packet to pump (not the arming ramp)
-  logic [1:0] cycles_done;           // whole cycles since wake, saturating
+  logic       cycle_done;            // a whole cycle since wake
 
   logic watchdog_fired;
   assign watchdog_fired = (state != WAKE) && (phase_count == 9'(WATCHDOG_CYCLES - 1)) && !q_edge;
+
+  // During phase p the synchronised q sits at p's parity. A lost or extra edge breaks that, and an edge
+  // inside the CVC's job is a glitch or a chattering trip; either way the cycle in progress is void.
+  logic parity_lost, short_phase, restart;
+  assign parity_lost = (state == RUN) && (q_sync[2] != phase[0]);
+  assign short_phase = (state == RUN) && q_edge && job_active;
+  assign restart     = watchdog_fired || parity_lost || short_phase;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -137,7 +147,7 @@ module hygro_seq #(
       phase            <= '0;
       job_phase        <= '0;
       pump_active      <= 1'b0;
-      cycles_done      <= '0;
+      cycle_done       <= 1'b0;
       err              <= 1'b0;
     end else begin
       phase_count <= (q_edge || state == WAKE) ? '0 : phase_count + 9'd1;
@@ -175,16 +185,17 @@ module hygro_seq #(
             job_phase  <= next_phase(job_phase);
             job_active <= 1'b1;
             step       <= '0;
-            if (phase == 5'd23 && cycles_done != 2'd3)
-              cycles_done <= cycles_done + 2'd1;
+            if (phase == 5'd23)
+              cycle_done <= 1'b1;
           end
         end
 
         default: state <= WAKE;
       endcase
 
-      if (watchdog_fired) begin
-        err         <= 1'b1;
+      if (restart) begin
+        if (watchdog_fired)
+          err       <= 1'b1;
         state       <= WAKE;
         wake_count  <= 9'(WAKE_CYCLES - 16);
         pump_active <= 1'b0;
@@ -208,6 +219,8 @@ module hygro_seq #(
     end else begin
       int_rst <= (state == WAKE);
 
+      // Both C_o sit in their pump position while the integrator is in reset, which empties them
+      // exactly as a pump does, so the first two packets start like every later one.
       if (state == WAKE) begin
         cap_sel <= '0;
         drv_up  <= 1'b0;
@@ -215,8 +228,8 @@ module hygro_seq #(
         cvc_rst <= 1'b1;
         sample1 <= 1'b0;
         sample2 <= 1'b0;
-        pump1   <= 1'b0;
-        pump2   <= 1'b0;
+        pump1   <= 1'b1;
+        pump2   <= 1'b1;
       end else if (job_active) begin
         case (int'(step))
           STEP_PUMP_OFF: begin
@@ -253,14 +266,14 @@ module hygro_seq #(
     end
 
   // SEL and PH change LABEL_DELAY cycles after the synchronised edge, so a host that samples them at
-  // an OUT edge always reads the label of the interval which that edge ends. The arming ramp is
-  // labelled as the last phase of C_x, which no complete capacitor precedes.
+  // an OUT edge always reads the label of the interval which that edge ends. Wake, the arming ramp and
+  // a restart carry SEL_NONE, so a cycle counts only when the edge after it is labelled C_off, phase 0.
   logic [3:0] label_count;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      sel         <= '0;
-      ph          <= '0;
+      sel         <= SEL_NONE;
+      ph          <= 3'd7;
       rdy         <= 1'b0;
       label_count <= '0;
     end else begin
@@ -269,16 +282,13 @@ module hygro_seq #(
       else if (label_count != 0)
         label_count <= label_count - 4'd1;
 
-      if (state == WAKE) begin
-        sel <= 2'd0;
-        ph  <= 3'd0;
-      end else if (state == ARM) begin
-        sel <= 2'd2;
+      if (state != RUN) begin
+        sel <= SEL_NONE;
         ph  <= 3'd7;
       end else if (label_count == 4'd1) begin
         sel <= capacitor_index(phase);
         ph  <= phase[2:0];
-        rdy <= (cycles_done > 2'(DISCARD_CYCLES));
+        rdy <= cycle_done;
       end
     end
 

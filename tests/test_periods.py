@@ -83,3 +83,11 @@ def test_command_line_fails_on_garbled_input():
                             cwd=Path(__file__).parent.parent)
     assert result.returncode != 0
     assert "train_garbled.dat:3" in result.stderr
+
+
+def test_a_cycle_counts_only_when_the_next_one_starts():
+    edges = [float(k) for k in range(26)]
+    whole = [(3, 7)] + [(c, p) for c in range(3) for p in range(8)]
+    assert len(cycles_from_edges(edges, whole + [(0, 0)])) == 1
+    assert cycles_from_edges(edges, whole + [(3, 7)]) == []
+    assert cycles_from_edges(edges[:25], whole) == []

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-from post import first_settled, worst_deviation_pct  # noqa: E402
+from post import cycle_step, first_settled, points, worst_deviation_pct  # noqa: E402
 
 from hygro.periods import Cycle, PeriodError  # noqa: E402
 
@@ -45,3 +45,39 @@ def test_wake_without_a_settled_cycle_fails():
 def test_wake_with_one_cycle_fails():
     with pytest.raises(PeriodError):
         first_settled([cycle(100, 0.5)], 5e-6, 0.005)
+
+
+def stepped(cycles, changes):
+    """Waveforms with step0..step2, each step high from its change time to the next."""
+    times = sorted({0.0, *changes, *(t for c in cycles for t in (c.start, c.end - c.t_x, c.end)),
+                    cycles[-1].end + 1e-6})
+    data = {"time": times}
+    for step in range(3):
+        begin = changes[step]
+        end = changes[step + 1] if step + 1 < len(changes) else float("inf")
+        data[f"step{step}"] = [1.8 if begin <= t < end else 0.0 for t in times]
+    return data
+
+
+def test_points_follow_the_step_signals_past_a_dropped_cycle():
+    cycles = [cycle(100, 0.10), cycle(170, 0.50), cycle(310, 0.90), cycle(380, 0.91)]
+    changes = [0.0, 102e-6, 240e-6 + 2e-6]
+    data = stepped(cycles, changes)
+    assert [cycle_step(data, c, 1.8) for c in cycles] == [0, 1, 2, 2]
+    chosen = points(data, cycles, 1.8, (0, 1, 2), "lin")
+    assert [c.m for c in chosen] == pytest.approx([0.10, 0.50, 0.90])
+    # The cycle of step 1 was lost: nothing may stand in for it.
+    with pytest.raises(PeriodError, match="step 1 has no whole cycle"):
+        points(data, [cycles[0], cycles[2], cycles[3]], 1.8, (0, 1, 2), "lin")
+
+
+def test_a_step_change_inside_the_sensor_phases_voids_the_cycle():
+    cycles = [cycle(100, 0.10), cycle(170, 0.50)]
+    data = stepped(cycles, [0.0, 160e-6, 400e-6])
+    assert cycle_step(data, cycles[1], 1.8) is None
+    assert cycle_step(data, cycles[0], 1.8) == 0
+
+
+def test_waveforms_without_steps_fail():
+    with pytest.raises(PeriodError, match="no step signals"):
+        cycle_step({"time": [0.0, 1.0]}, cycle(100, 0.5), 1.8)

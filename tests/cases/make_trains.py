@@ -4,7 +4,7 @@ from pathlib import Path
 
 VDD = 1.8
 EDGE = 2e-9
-LABEL_DELAY = 400e-9
+LABEL_DELAY = 600e-9
 HERE = Path(__file__).parent
 
 # Phase lengths in us of one cycle: each capacitor's 8 phases differ, as chopping makes them
@@ -16,12 +16,13 @@ KNOWN = {
 
 
 def labelled_phases(cycles):
-    """(length, sel, ph) of an arming ramp and then whole cycles."""
-    intervals = [(1.2e-6, 2, 7)]
+    """(length, sel, ph) of an arming ramp, whole cycles and the first phase of the next."""
+    intervals = [(1.2e-6, 3, 7)]
     for scale in cycles:
         for sel, name in enumerate(("off", "ref", "x")):
             for ph, length in enumerate(KNOWN[name]):
                 intervals.append((length * 1e-6 * scale.get(name, 1.0), sel, ph))
+    intervals.append((KNOWN["off"][0] * 1e-6, 0, 0))
     return intervals
 
 

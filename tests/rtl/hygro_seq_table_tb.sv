@@ -60,7 +60,7 @@ module hygro_seq_table_tb;
   always @(posedge drv_up or posedge drv_dn)
     check(!cvc_rst, "drive edge while the CVC is in reset");
   always @(posedge pump1 or posedge pump2)
-    check(!(pump1 && pump2), "both C_o pumped at once");
+    check(!(pump1 && pump2) || int_rst, "both C_o pumped at once outside wake");
 
   initial begin
     int cycle;
@@ -107,7 +107,7 @@ module hygro_seq_table_tb;
               $sformatf("phase %0d: label %0d/%0d", phase, sel, ph));
         group_sum[phase / 8][co] += drive_sign(phase);
         if (phase == 0)
-          check(rdy === (cycle >= 2), $sformatf("cycle %0d: RDY %b, the first cycle is discarded", cycle, rdy));
+          check(rdy === (cycle >= 1), $sformatf("cycle %0d: RDY %b before the first cycle ended", cycle, rdy));
 
         #1900 q = ~q;
       end
@@ -124,7 +124,7 @@ module hygro_seq_table_tb;
     // Watchdog: a phase over 20 us sets ERR and re-arms
     #25000;
     check(err === 1'b1, "watchdog did not fire on a 25 us phase");
-    check(int_rst === 1'b1 || sel == 2 && ph == 7, "watchdog did not restart the cycle");
+    check(int_rst === 1'b1 || sel == 3, "watchdog did not restart the cycle");
 
     // Power-down reset from pd_ctl
     pd_rst_n = 1'b0;
