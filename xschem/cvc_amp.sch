@@ -4,238 +4,237 @@ K {}
 V {}
 S {}
 E {}
-T {cvc_amp: drawn by tools/sch_from_spice.py from cvc_amp.cir; edit that file} -40 -160 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ibn}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=inn}
-C {devices/opin.sym} -400 200 0 0 {name=p6 lab=out}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=sF}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=rst}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1}
-N 20 -30 20 -50 {lab=ibn}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l17 lab=ibn}
-N -20 0 -40 0 {lab=ibn}
-C {devices/lab_pin.sym} -40 0 0 1 {name=l19 lab=ibn}
-N 20 30 20 50 {lab=VSS}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l21 lab=VSS}
-N 20 0 40 0 {lab=VSS}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l23 lab=VSS}
-T {diode for the 10 uA reference} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MB2 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1 mult=2}
-N 580 -30 580 -50 {lab=bp}
-C {devices/lab_pin.sym} 580 -50 0 0 {name=l27 lab=bp}
-N 540 0 520 0 {lab=ibn}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l29 lab=ibn}
-N 580 30 580 50 {lab=VSS}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l31 lab=VSS}
-N 580 0 600 0 {lab=VSS}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l33 lab=VSS}
-T {20 uA into the PMOS source diode} 500 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MB3 model=pfet_01v8 spiceprefix=X L=0.5 W=6 nf=1}
-N 1140 30 1140 50 {lab=bp}
-C {devices/lab_pin.sym} 1140 50 0 0 {name=l37 lab=bp}
-N 1100 0 1080 0 {lab=bp}
-C {devices/lab_pin.sym} 1080 0 0 1 {name=l39 lab=bp}
-N 1140 -30 1140 -50 {lab=VDD}
-C {devices/lab_pin.sym} 1140 -50 0 0 {name=l41 lab=VDD}
-N 1140 0 1160 0 {lab=VDD}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l43 lab=VDD}
-T {20 uA diode, 1/100 of a fold source} 1060 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MB4 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1}
-N 1700 -30 1700 -50 {lab=bpc}
-C {devices/lab_pin.sym} 1700 -50 0 0 {name=l47 lab=bpc}
-N 1660 0 1640 0 {lab=ibn}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l49 lab=ibn}
-N 1700 30 1700 50 {lab=VSS}
-C {devices/lab_pin.sym} 1700 50 0 0 {name=l51 lab=VSS}
-N 1700 0 1720 0 {lab=VSS}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l53 lab=VSS}
-T {10 uA for the PMOS cascode bias} 1620 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MB5 model=pfet_01v8 spiceprefix=X L=1 W=2 nf=1}
-N 2260 30 2260 50 {lab=bpc}
-C {devices/lab_pin.sym} 2260 50 0 0 {name=l57 lab=bpc}
-N 2220 0 2200 0 {lab=bpc}
-C {devices/lab_pin.sym} 2200 0 0 1 {name=l59 lab=bpc}
-N 2260 -30 2260 -50 {lab=VDD}
-C {devices/lab_pin.sym} 2260 -50 0 0 {name=l61 lab=VDD}
-N 2260 0 2280 0 {lab=VDD}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l63 lab=VDD}
-T {weak diode, 0.25 V headroom for the fold sources} 2180 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MB6 model=pfet_01v8 spiceprefix=X L=0.5 W=7 nf=1}
-N 20 390 20 410 {lab=bnc}
-C {devices/lab_pin.sym} 20 410 0 0 {name=l67 lab=bnc}
-N -20 360 -40 360 {lab=bp}
-C {devices/lab_pin.sym} -40 360 0 1 {name=l69 lab=bp}
-N 20 330 20 310 {lab=VDD}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l71 lab=VDD}
-N 20 360 40 360 {lab=VDD}
-C {devices/lab_pin.sym} 40 360 0 0 {name=l73 lab=VDD}
-T {20 uA for the NMOS cascode bias} -60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 360 0 0 {name=MB7 model=nfet_01v8 spiceprefix=X L=2 W=1 nf=1}
-N 580 330 580 310 {lab=bnc}
-C {devices/lab_pin.sym} 580 310 0 0 {name=l77 lab=bnc}
-N 540 360 520 360 {lab=bnc}
-C {devices/lab_pin.sym} 520 360 0 1 {name=l79 lab=bnc}
-N 580 390 580 410 {lab=VSS}
-C {devices/lab_pin.sym} 580 410 0 0 {name=l81 lab=VSS}
-N 580 360 600 360 {lab=VSS}
-C {devices/lab_pin.sym} 600 360 0 0 {name=l83 lab=VSS}
-T {weak diode, 0.2 V headroom under the NMOS cascodes} 500 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 360 0 0 {name=MT model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=13}
-N 1140 330 1140 310 {lab=tail}
-C {devices/lab_pin.sym} 1140 310 0 0 {name=l87 lab=tail}
-N 1100 360 1080 360 {lab=ibn}
-C {devices/lab_pin.sym} 1080 360 0 1 {name=l89 lab=ibn}
-N 1140 390 1140 410 {lab=VSS}
-C {devices/lab_pin.sym} 1140 410 0 0 {name=l91 lab=VSS}
-N 1140 360 1160 360 {lab=VSS}
-C {devices/lab_pin.sym} 1160 360 0 0 {name=l93 lab=VSS}
-T {2.6 mA tail, 260 x the reference, low Vdsat under the pair} 1060 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 360 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=100 nf=20 mult=10}
-N 1700 330 1700 310 {lab=fold1}
-C {devices/lab_pin.sym} 1700 310 0 0 {name=l97 lab=fold1}
-N 1660 360 1640 360 {lab=vcm}
-C {devices/lab_pin.sym} 1640 360 0 1 {name=l99 lab=vcm}
-N 1700 390 1700 410 {lab=tail}
-C {devices/lab_pin.sym} 1700 410 0 0 {name=l101 lab=tail}
-N 1700 360 1720 360 {lab=VSS}
-C {devices/lab_pin.sym} 1720 360 0 0 {name=l103 lab=VSS}
-T {1.3 mA near weak inversion for gm, lvt for headroom at ss_cold} 1620 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 360 0 0 {name=M2 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=100 nf=20 mult=10}
-N 2260 330 2260 310 {lab=fold2}
-C {devices/lab_pin.sym} 2260 310 0 0 {name=l107 lab=fold2}
-N 2220 360 2200 360 {lab=inn}
-C {devices/lab_pin.sym} 2200 360 0 1 {name=l109 lab=inn}
-N 2260 390 2260 410 {lab=tail}
-C {devices/lab_pin.sym} 2260 410 0 0 {name=l111 lab=tail}
-N 2260 360 2280 360 {lab=VSS}
-C {devices/lab_pin.sym} 2280 360 0 0 {name=l113 lab=VSS}
-T {matched to XM1} 2180 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 720 0 0 {name=Cw1 value=1p}
-N 0 690 0 670 {lab=inn}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l117 lab=inn}
-N 0 750 0 770 {lab=VSS}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l119 lab=VSS}
-T {wire load, CVC input} -60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 720 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=6}
-N 580 750 580 770 {lab=fold1}
-C {devices/lab_pin.sym} 580 770 0 0 {name=l123 lab=fold1}
-N 540 720 520 720 {lab=bp}
-C {devices/lab_pin.sym} 520 720 0 1 {name=l125 lab=bp}
-N 580 690 580 670 {lab=VDD}
-C {devices/lab_pin.sym} 580 670 0 0 {name=l127 lab=VDD}
-N 580 720 600 720 {lab=VDD}
-C {devices/lab_pin.sym} 600 720 0 0 {name=l129 lab=VDD}
-T {2 mA, 1.3 mA to the pair and 0.7 mA to the cascode} 500 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 720 0 0 {name=MP2 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=6}
-N 1140 750 1140 770 {lab=fold2}
-C {devices/lab_pin.sym} 1140 770 0 0 {name=l133 lab=fold2}
-N 1100 720 1080 720 {lab=bp}
-C {devices/lab_pin.sym} 1080 720 0 1 {name=l135 lab=bp}
-N 1140 690 1140 670 {lab=VDD}
-C {devices/lab_pin.sym} 1140 670 0 0 {name=l137 lab=VDD}
-N 1140 720 1160 720 {lab=VDD}
-C {devices/lab_pin.sym} 1160 720 0 0 {name=l139 lab=VDD}
-T {matched to XMP1} 1060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 720 0 0 {name=MC1 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=4}
-N 1700 750 1700 770 {lab=mirror}
-C {devices/lab_pin.sym} 1700 770 0 0 {name=l143 lab=mirror}
-N 1660 720 1640 720 {lab=bpc}
-C {devices/lab_pin.sym} 1640 720 0 1 {name=l145 lab=bpc}
-N 1700 690 1700 670 {lab=fold1}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l147 lab=fold1}
-N 1700 720 1720 720 {lab=VDD}
-C {devices/lab_pin.sym} 1720 720 0 0 {name=l149 lab=VDD}
-T {0.7 mA cascode, long for gain, wide for swing} 1620 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 720 0 0 {name=MC2 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=4}
-N 2260 750 2260 770 {lab=out}
-C {devices/lab_pin.sym} 2260 770 0 0 {name=l153 lab=out}
-N 2220 720 2200 720 {lab=bpc}
-C {devices/lab_pin.sym} 2200 720 0 1 {name=l155 lab=bpc}
-N 2260 690 2260 670 {lab=fold2}
-C {devices/lab_pin.sym} 2260 670 0 0 {name=l157 lab=fold2}
-N 2260 720 2280 720 {lab=VDD}
-C {devices/lab_pin.sym} 2280 720 0 0 {name=l159 lab=VDD}
-T {matched to XMC1} 2180 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MN3 model=nfet_01v8 spiceprefix=X L=0.25 W=100 nf=20}
-N 20 1050 20 1030 {lab=mirror}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l163 lab=mirror}
-N -20 1080 -40 1080 {lab=bnc}
-C {devices/lab_pin.sym} -40 1080 0 1 {name=l165 lab=bnc}
-N 20 1110 20 1130 {lab=low1}
-C {devices/lab_pin.sym} 20 1130 0 0 {name=l167 lab=low1}
-N 20 1080 40 1080 {lab=VSS}
-C {devices/lab_pin.sym} 40 1080 0 0 {name=l169 lab=VSS}
-T {0.7 mA cascode} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1080 0 0 {name=MN4 model=nfet_01v8 spiceprefix=X L=0.25 W=100 nf=20}
-N 580 1050 580 1030 {lab=out}
-C {devices/lab_pin.sym} 580 1030 0 0 {name=l173 lab=out}
-N 540 1080 520 1080 {lab=bnc}
-C {devices/lab_pin.sym} 520 1080 0 1 {name=l175 lab=bnc}
-N 580 1110 580 1130 {lab=low2}
-C {devices/lab_pin.sym} 580 1130 0 0 {name=l177 lab=low2}
-N 580 1080 600 1080 {lab=VSS}
-C {devices/lab_pin.sym} 600 1080 0 0 {name=l179 lab=VSS}
-T {matched to XMN3} 500 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1080 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20}
-N 1140 1050 1140 1030 {lab=low1}
-C {devices/lab_pin.sym} 1140 1030 0 0 {name=l183 lab=low1}
-N 1100 1080 1080 1080 {lab=mirror}
-C {devices/lab_pin.sym} 1080 1080 0 1 {name=l185 lab=mirror}
-N 1140 1110 1140 1130 {lab=VSS}
-C {devices/lab_pin.sym} 1140 1130 0 0 {name=l187 lab=VSS}
-N 1140 1080 1160 1080 {lab=VSS}
-C {devices/lab_pin.sym} 1160 1080 0 0 {name=l189 lab=VSS}
-T {0.7 mA mirror input, sets the sink slew} 1060 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1080 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20}
-N 1700 1050 1700 1030 {lab=low2}
-C {devices/lab_pin.sym} 1700 1030 0 0 {name=l193 lab=low2}
-N 1660 1080 1640 1080 {lab=mirror}
-C {devices/lab_pin.sym} 1640 1080 0 1 {name=l195 lab=mirror}
-N 1700 1110 1700 1130 {lab=VSS}
-C {devices/lab_pin.sym} 1700 1130 0 0 {name=l197 lab=VSS}
-N 1700 1080 1720 1080 {lab=VSS}
-C {devices/lab_pin.sym} 1720 1080 0 0 {name=l199 lab=VSS}
-T {matched to XMN1} 1620 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1080 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
-N 2260 1050 2260 1030 {lab=rstn}
-C {devices/lab_pin.sym} 2260 1030 0 0 {name=l203 lab=rstn}
-N 2220 1080 2200 1080 {lab=rst}
-C {devices/lab_pin.sym} 2200 1080 0 1 {name=l205 lab=rst}
-N 2260 1110 2260 1130 {lab=VSS}
-C {devices/lab_pin.sym} 2260 1130 0 0 {name=l207 lab=VSS}
-N 2260 1080 2280 1080 {lab=VSS}
-C {devices/lab_pin.sym} 2280 1080 0 0 {name=l209 lab=VSS}
-T {inverter, drives 200 um of PMOS gate} 2180 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=8 nf=2}
-N 20 1470 20 1490 {lab=rstn}
-C {devices/lab_pin.sym} 20 1490 0 0 {name=l213 lab=rstn}
-N -20 1440 -40 1440 {lab=rst}
-C {devices/lab_pin.sym} -40 1440 0 1 {name=l215 lab=rst}
-N 20 1410 20 1390 {lab=VDD}
-C {devices/lab_pin.sym} 20 1390 0 0 {name=l217 lab=VDD}
-N 20 1440 40 1440 {lab=VDD}
-C {devices/lab_pin.sym} 40 1440 0 0 {name=l219 lab=VDD}
-T {inverter pull-up} -60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1440 0 0 {name=MR1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=40 nf=8}
-N 580 1410 580 1390 {lab=sF}
-C {devices/lab_pin.sym} 580 1390 0 0 {name=l223 lab=sF}
-N 540 1440 520 1440 {lab=rst}
-C {devices/lab_pin.sym} 520 1440 0 1 {name=l225 lab=rst}
-N 580 1470 580 1490 {lab=out}
-C {devices/lab_pin.sym} 580 1490 0 0 {name=l227 lab=out}
-N 580 1440 600 1440 {lab=VSS}
-C {devices/lab_pin.sym} 600 1440 0 0 {name=l229 lab=VSS}
-T {lvt, 0.8 V level at ss_cold} 500 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1440 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=100 nf=20 mult=2}
-N 1140 1470 1140 1490 {lab=sF}
-C {devices/lab_pin.sym} 1140 1490 0 0 {name=l233 lab=sF}
-N 1100 1440 1080 1440 {lab=rstn}
-C {devices/lab_pin.sym} 1080 1440 0 1 {name=l235 lab=rstn}
-N 1140 1410 1140 1390 {lab=out}
-C {devices/lab_pin.sym} 1140 1390 0 0 {name=l237 lab=out}
-N 1140 1440 1160 1440 {lab=VDD}
-C {devices/lab_pin.sym} 1160 1440 0 0 {name=l239 lab=VDD}
-T {with XMR1 under 200 Ohm at ss_cold} 1060 1510 0 0 0.2 0.2 {}
+T {CVC amplifier: folded cascode, lvt NMOS input} 0 -820 0 0 0.5 0.5 {}
+T {bias} 160 -720 0 0 0.3 0.3 {}
+T {fold sources, PMOS cascodes} 1200 -720 0 0 0.3 0.3 {}
+T {input pair and tail} 1560 -580 0 0 0.3 0.3 {}
+T {NMOS cascode mirror} 1560 360 0 0 0.3 0.3 {}
+T {reset switch and its inverter} 2520 -720 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 0 -620 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 0 420 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 260 0 0 {name=p3 lab=ibn}
+C {devices/ipin.sym} 0 -300 0 0 {name=p4 lab=vcm}
+C {devices/ipin.sym} 0 -200 0 0 {name=p5 lab=inn}
+C {devices/opin.sym} 3480 40 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} 3480 340 0 0 {name=p7 lab=sF}
+C {devices/ipin.sym} 0 100 0 0 {name=p8 lab=rst}
+
+N 0 -620 2240 -620 {lab=VDD}
+N 0 420 2520 420 {lab=VSS}
+
+N 0 -200 80 -200 {lab=inn}
+C {devices/capa.sym} 80 -170 0 0 {name=Cw1 value=1p}
+N 80 -140 80 -110 {lab=VSS}
+C {devices/lab_pin.sym} 80 -110 0 1 {name=l1 lab=VSS}
+T {wire load,
+CVC input} 130 -140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 220 320 0 1 {name=MB1 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1}
+N 0 260 200 260 {lab=ibn}
+N 200 260 270 260 {lab=ibn}
+N 200 260 200 290 {lab=ibn}
+N 270 260 270 320 {lab=ibn}
+N 240 320 270 320 {lab=ibn}
+N 270 320 400 320 {lab=ibn}
+C {devices/lab_wire.sym} 130 260 0 0 {name=l2 lab=ibn}
+N 200 320 200 350 {lab=VSS}
+N 200 350 200 420 {lab=VSS}
+T {diode for the
+10 uA reference} 112 360 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=MB2 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1 mult=2}
+N 440 320 440 350 {lab=VSS}
+N 440 350 440 420 {lab=VSS}
+T {20 uA into the
+PMOS source diode} 452 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -520 0 1 {name=MB3 model=pfet_01v8 spiceprefix=X L=0.5 W=6 nf=1}
+N 440 -620 440 -550 {lab=VDD}
+N 440 -550 440 -520 {lab=VDD}
+N 440 -490 440 -440 {lab=bp}
+N 440 -440 440 290 {lab=bp}
+N 440 -440 510 -440 {lab=bp}
+N 510 -440 510 -520 {lab=bp}
+N 480 -520 510 -520 {lab=bp}
+N 510 -520 640 -520 {lab=bp}
+C {devices/lab_wire.sym} 600 -520 0 0 {name=l3 lab=bp}
+T {20 uA diode, 1/100
+of a fold source} 330 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 660 -520 0 0 {name=MB6 model=pfet_01v8 spiceprefix=X L=0.5 W=7 nf=1}
+N 680 -620 680 -550 {lab=VDD}
+N 680 -550 680 -520 {lab=VDD}
+N 680 -490 680 260 {lab=bnc}
+T {20 uA for the NMOS
+cascode bias} 692 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 320 0 0 {name=MB7 model=nfet_01v8 spiceprefix=X L=2 W=1 nf=1}
+N 680 260 680 290 {lab=bnc}
+N 680 260 610 260 {lab=bnc}
+N 610 260 610 320 {lab=bnc}
+N 610 320 640 320 {lab=bnc}
+C {devices/lab_wire.sym} 680 140 3 0 {name=l4 lab=bnc}
+N 680 320 680 350 {lab=VSS}
+N 680 350 680 420 {lab=VSS}
+T {weak diode, 0.2 V headroom
+under the NMOS cascodes} 692 360 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MB4 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1}
+N 880 320 840 320 {lab=ibn}
+C {devices/lab_pin.sym} 840 320 0 0 {name=l5 lab=ibn}
+N 920 320 920 350 {lab=VSS}
+N 920 350 920 420 {lab=VSS}
+T {10 uA for the PMOS
+cascode bias} 932 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -520 0 0 {name=MB5 model=pfet_01v8 spiceprefix=X L=1 W=2 nf=1}
+N 920 -620 920 -550 {lab=VDD}
+N 920 -550 920 -520 {lab=VDD}
+N 920 -490 920 -440 {lab=bpc}
+N 920 -440 920 290 {lab=bpc}
+N 920 -440 850 -440 {lab=bpc}
+N 850 -440 850 -520 {lab=bpc}
+N 850 -520 880 -520 {lab=bpc}
+C {devices/lab_wire.sym} 920 140 3 0 {name=l6 lab=bpc}
+T {weak diode, 0.25 V headroom
+for the fold sources} 932 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -520 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=6}
+N 1200 -620 1200 -550 {lab=VDD}
+N 1200 -550 1200 -520 {lab=VDD}
+N 1160 -520 1100 -520 {lab=bp}
+C {devices/lab_pin.sym} 1100 -520 0 0 {name=l7 lab=bp}
+N 1200 -490 1200 -430 {lab=fold1}
+N 1200 -430 1200 -390 {lab=fold1}
+T {2 mA, 1.3 mA to the pair
+and 0.7 mA to the cascode} 1212 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -360 0 0 {name=MC1 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=4}
+N 1160 -360 1100 -360 {lab=bpc}
+C {devices/lab_pin.sym} 1100 -360 0 0 {name=l8 lab=bpc}
+N 1200 -360 1310 -360 {lab=VDD}
+C {devices/lab_pin.sym} 1310 -360 0 1 {name=l9 lab=VDD}
+N 1200 -330 1200 40 {lab=mirror}
+N 1200 40 1200 110 {lab=mirror}
+T {0.7 mA cascode, long for
+gain, wide for swing} 1212 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 140 0 0 {name=MN3 model=nfet_01v8 spiceprefix=X L=0.25 W=100 nf=20}
+N 1160 140 1100 140 {lab=bnc}
+C {devices/lab_pin.sym} 1100 140 0 0 {name=l10 lab=bnc}
+N 1200 140 1310 140 {lab=VSS}
+C {devices/lab_pin.sym} 1310 140 0 1 {name=l11 lab=VSS}
+N 1200 170 1200 290 {lab=low1}
+T {0.7 mA cascode} 1212 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 320 0 1 {name=MN1 model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20}
+N 1200 320 1200 350 {lab=VSS}
+N 1200 350 1200 420 {lab=VSS}
+N 1200 40 1400 40 {lab=mirror}
+N 1400 40 1400 320 {lab=mirror}
+N 1240 320 1400 320 {lab=mirror}
+N 1400 320 2200 320 {lab=mirror}
+C {devices/lab_wire.sym} 1360 40 0 0 {name=l12 lab=mirror}
+C {devices/lab_wire.sym} 1200 250 3 0 {name=l13 lab=low1}
+T {0.7 mA mirror input,
+sets the sink slew} 1080 360 0 0 0.2 0.2 {}
+
+N 1200 -430 1520 -430 {lab=fold1}
+N 1520 -430 1520 -280 {lab=fold1}
+C {devices/lab_wire.sym} 1400 -430 0 0 {name=l14 lab=fold1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -250 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=100 nf=20 mult=10}
+N 1480 -250 1420 -250 {lab=vcm}
+C {devices/lab_pin.sym} 1420 -250 0 0 {name=l15 lab=vcm}
+N 1520 -250 1720 -250 {lab=VSS}
+N 1720 -250 1920 -250 {lab=VSS}
+C {devices/lab_wire.sym} 1750 -250 0 0 {name=l16 lab=VSS}
+T {1.3 mA near weak inversion for gm,
+lvt for headroom at ss_cold} 1532 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -250 0 1 {name=M2 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=100 nf=20 mult=10}
+N 1960 -250 2020 -250 {lab=inn}
+C {devices/lab_pin.sym} 2020 -250 0 1 {name=l17 lab=inn}
+N 1920 -280 1920 -430 {lab=fold2}
+N 1920 -430 2240 -430 {lab=fold2}
+C {devices/lab_wire.sym} 2130 -430 0 0 {name=l18 lab=fold2}
+T {matched to M1} 1832 -220 0 0 0.2 0.2 {}
+N 1520 -220 1520 -180 {lab=tail}
+N 1520 -180 1720 -180 {lab=tail}
+N 1720 -180 1920 -180 {lab=tail}
+N 1920 -180 1920 -220 {lab=tail}
+N 1720 -180 1720 -130 {lab=tail}
+C {devices/lab_wire.sym} 1880 -180 0 0 {name=l19 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MT model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=13}
+N 1680 -100 1630 -100 {lab=ibn}
+C {devices/lab_pin.sym} 1630 -100 0 0 {name=l20 lab=ibn}
+N 1720 -100 1720 -70 {lab=VSS}
+N 1720 -70 1720 -40 {lab=VSS}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l21 lab=VSS}
+T {2.6 mA tail, 260 x the reference,
+low Vdsat under the pair} 1520 -60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -520 0 1 {name=MP2 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=6}
+N 2240 -620 2240 -550 {lab=VDD}
+N 2240 -550 2240 -520 {lab=VDD}
+N 2280 -520 2340 -520 {lab=bp}
+C {devices/lab_pin.sym} 2340 -520 0 1 {name=l22 lab=bp}
+N 2240 -490 2240 -430 {lab=fold2}
+N 2240 -430 2240 -390 {lab=fold2}
+T {matched to MP1} 2148 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -360 0 1 {name=MC2 model=pfet_01v8 spiceprefix=X L=0.5 W=100 nf=20 mult=4}
+N 2280 -360 2340 -360 {lab=bpc}
+C {devices/lab_pin.sym} 2340 -360 0 1 {name=l23 lab=bpc}
+N 2240 -360 2130 -360 {lab=VDD}
+C {devices/lab_pin.sym} 2130 -360 0 0 {name=l24 lab=VDD}
+N 2240 -330 2240 40 {lab=out}
+N 2240 40 2240 110 {lab=out}
+T {matched to MC1} 2148 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 140 0 1 {name=MN4 model=nfet_01v8 spiceprefix=X L=0.25 W=100 nf=20}
+N 2280 140 2340 140 {lab=bnc}
+C {devices/lab_pin.sym} 2340 140 0 1 {name=l25 lab=bnc}
+N 2240 140 2130 140 {lab=VSS}
+C {devices/lab_pin.sym} 2130 140 0 0 {name=l26 lab=VSS}
+N 2240 170 2240 290 {lab=low2}
+C {devices/lab_wire.sym} 2240 250 3 0 {name=l27 lab=low2}
+T {matched to MN3} 2148 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 320 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X L=0.5 W=100 nf=20}
+N 2240 320 2240 350 {lab=VSS}
+N 2240 350 2240 420 {lab=VSS}
+T {matched to MN1} 2252 360 0 0 0.2 0.2 {}
+
+N 2240 40 3020 40 {lab=out}
+N 3020 40 3480 40 {lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 180 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=8 nf=2}
+N 2520 180 2520 150 {lab=VDD}
+N 2520 150 2520 120 {lab=VDD}
+C {devices/lab_pin.sym} 2520 120 0 1 {name=l28 lab=VDD}
+N 2520 210 2520 270 {lab=rstn}
+N 2520 270 2520 330 {lab=rstn}
+T {inverter pull-up} 2532 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 360 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
+N 2520 360 2520 390 {lab=VSS}
+N 2520 390 2520 420 {lab=VSS}
+T {inverter, drives 200 um
+of PMOS gate} 2532 390 0 0 0.2 0.2 {}
+N 2480 180 2460 180 {lab=rst}
+N 2460 180 2460 270 {lab=rst}
+N 2460 270 2460 360 {lab=rst}
+N 2460 360 2480 360 {lab=rst}
+N 2460 270 2400 270 {lab=rst}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l29 lab=rst}
+N 2520 270 2760 270 {lab=rstn}
+C {devices/lab_wire.sym} 2680 270 0 0 {name=l30 lab=rstn}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 270 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=100 nf=20 mult=2}
+N 2800 270 2910 270 {lab=VDD}
+C {devices/lab_pin.sym} 2910 270 0 1 {name=l31 lab=VDD}
+T {with MR1 under 200 Ohm
+at ss_cold} 2812 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 270 2 0 {name=MR1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=40 nf=8}
+N 3240 270 3130 270 {lab=VSS}
+C {devices/lab_pin.sym} 3130 270 0 0 {name=l32 lab=VSS}
+N 3280 270 3340 270 {lab=rst}
+C {devices/lab_pin.sym} 3340 270 0 1 {name=l33 lab=rst}
+T {lvt, 0.8 V level at ss_cold} 3082 300 0 0 0.2 0.2 {}
+N 2800 240 2800 200 {lab=out}
+N 2800 200 3020 200 {lab=out}
+N 3020 200 3240 200 {lab=out}
+N 3240 200 3240 240 {lab=out}
+N 3020 40 3020 200 {lab=out}
+N 2800 300 2800 340 {lab=sF}
+N 2800 340 3240 340 {lab=sF}
+N 3240 340 3240 300 {lab=sF}
+N 3240 340 3480 340 {lab=sF}
