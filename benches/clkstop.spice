@@ -9,7 +9,7 @@ vrst rst_in 0 pwl(0 0 6u 0 6.002u {vdd})
 varm arm_in 0 pwl(0 0 40u 0 40.002u 1.8)
 aarm [arm_in] [arm_d] to_logic
 astop arm_d up_d NULL reset_count stop_d run_d step_flop
-arun [run_d] [clk_run] to_analog
+arun [run_d] [clk_run] to_bench
 
 .control
 set wr_singlescale

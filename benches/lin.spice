@@ -1,4 +1,4 @@
-ulua-hygro whole circuit: linearity, cycles at 210, 250 and 290 pF in one run, after the discarded cycle
+ulua-hygro whole circuit: linearity, cycles at 210, 250 and 290 pF in one run
 .param cx0=210p cx1=250p cx2=290p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
 vsrc vsrc 0 pwl(0 0 5u {vdd})
 vpd pd_in 0 dc 0
@@ -9,8 +9,9 @@ vrun clk_run 0 dc {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
-tran 2n 400u 0 4n
-wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+save v(done3) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+stop when v(done3) > 0.9
+tran 2n 330u 0 4n
+wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
 .endc
 .end

@@ -7,11 +7,14 @@ lsupply supply_l VDD 10n
 vpd pd_source 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 rpd pd_source PD 100
 
-* CLK at 20 MHz, gated while low: on 10.03 to 30.03 us and again from 45.03 us
-vclk_raw clk_raw 0 pulse(0 {vdd} 0 2n 2n 23n 50n)
+* clk_alive, CLK / 16 from the sequencer, through two logic inverters of the kit at the macro's supply:
+* on 10.03 to 30.03 us and again from 45.03 us
+vclk_raw clk_raw 0 pulse(0 {vdd} 0 2n 2n 398n 800n)
 vclk_enable clk_enable 0 pwl(0 0 10.03u 0 10.031u 1 30.03u 1 30.031u 0 45.03u 0 45.031u 1)
 bclk clk_source 0 v = v(clk_raw) * v(clk_enable)
-rclk clk_source CLK 100
+xinv1 clk_source VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_1
+xinv2 clk_n VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_1
+vss VSS 0 0
 
 x1 VDD 0 PD CLK park hdr_off seq_rst_n pd_ctl
 
@@ -37,15 +40,21 @@ let t_rst_us = (t_reset - 10.001e-6) * 1e6
 meas tran t_header when v(hdr_off)=0.9 fall=1 td=10u
 let t_hdr_ns = (t_header - 10.001e-6) * 1e9
 
-* park after the last CLK edge at 30.001 us
+* running timer's peak against its trip, from the level at which park rises after the clock stops
+meas tran timer_peak max v(x1.timer) from=20u to=30u
+meas tran t_trip when v(park)=0.9 rise=1 td=30u
+meas tran timer_trip find v(x1.timer) at=t_trip
+let timer_peak_of_trip = timer_peak / timer_trip
+
+* park after the last rising edge of clk_alive at 29.6 us
 meas tran t_park_fall when v(park)=0.9 fall=1 td=10u
 meas tran t_park_rise when v(park)=0.9 rise=1 td=30u
-let t_park_us = (t_park_rise - 30.001e-6) * 1e6
+let t_park_us = (t_park_rise - 29.6e-6) * 1e6
 
-* park clears once CLK returns at 45.051 us
+* park clears once clk_alive returns, first rising edge at 45.031 us
 meas tran t_clear when v(park)=0.9 fall=1 td=45u
-let t_clear_ns = (t_clear - 45.051e-6) * 1e9
+let t_clear_ns = (t_clear - 45.031e-6) * 1e9
 
-print t_park_us idd_pd_na t_rst_us t_hdr_ns t_clear_ns
+print t_park_us idd_pd_na t_rst_us t_hdr_ns t_clear_ns timer_peak_of_trip
 .endc
 .end

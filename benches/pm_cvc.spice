@@ -31,22 +31,22 @@ Vrst rsts 0 {rstv*vdd}
 Rrst rsts rst 100
 
 * drive, switches and sensors
-xdrive VDD 0 ibd vcm vhi vlo none none dF dS 0 drv_buf
-xswitch VDD 0 sel none D S dF dS sF ret vpark sw_cap
+xdrive VDD 0 ibd vcm vhi vlo none none dF dS 0 on1 on2 on3 idle drv_buf
+xswitch VDD 0 sel none D S dF dS sF ret vpark on1 sw_cap
 Cx D S {cx}
 Cd D 0 5p
 Cs S 0 5p
-xoff VDD 0 none none D2 S2 dF dS sF ret vpark sw_cap
+xoff VDD 0 none none D2 S2 dF dS sF ret vpark on2 sw_cap
 Coff D2 S2 200p
 Cd2 D2 0 5p
 Cs2 S2 0 5p
-xref VDD 0 none none D3 S3 dF dS sF ret vpark sw_cap
+xref VDD 0 none none D3 S3 dF dS sF ret vpark on3 sw_cap
 Cref D3 S3 300p
 Cd3 D3 0 5p
 Cs3 S3 0 5p
 
 * amplifier, feedback capacitor and sampling load
-xcvc VDD 0 ibc vcm fwd out sF rst cvc_amp
+xcvc VDD 0 ibc vcm fwd out sF rst idle cvc_amp
 Xfeedback out sF sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 Rdc out sF 1G
 Cload out 0 4p
@@ -59,8 +59,22 @@ Vgain_cm cmgain 0 0.8
 Vgain_in acgain 0 dc 0 ac 1
 Cgain_in acgain ingain 1u
 Rgain_dc outgain ingain 1G
-xgain vgain 0 ibgain cmgain ingain outgain outgain 0 cvc_amp
+xgain vgain 0 ibgain cmgain ingain outgain outgain 0 0 cvc_amp
 Cgain_load outgain 0 4p
+
+* the same with the output at 0.5 V and 1.1 V, the levels that 300 pF reaches either way
+Cgain_in_low acgain ingain_low 1u
+Vgain_shift_low outgain_low shift_low dc -0.3
+Rgain_dc_low shift_low ingain_low 1G
+xgain_low vgain 0 ibgain_low cmgain ingain_low outgain_low outgain_low 0 0 cvc_amp
+Igain_low vgain ibgain_low 10u
+Cgain_load_low outgain_low 0 4p
+Cgain_in_high acgain ingain_high 1u
+Vgain_shift_high outgain_high shift_high dc 0.3
+Rgain_dc_high shift_high ingain_high 1G
+xgain_high vgain 0 ibgain_high cmgain ingain_high outgain_high outgain_high 0 0 cvc_amp
+Igain_high vgain ibgain_high 10u
+Cgain_load_high outgain_high 0 4p
 
 * voltage and current injection, one pair of copies a state
 xv300 r1 f1 cvc_loop cx=300p
@@ -90,6 +104,10 @@ Vz10 f10 r10 dc 0
 Iinj10 0 f10 dc 0 ac 1
 
 .control
+op
+let out_low_v = v(outgain_low)
+let out_high_v = v(outgain_high)
+print out_low_v out_high_v
 ac dec 40 1e4 1e10
 
 * Middlebrook: tv from voltage injection, ti from current injection
@@ -133,6 +151,10 @@ meas ac phresopen find presopen when mresopen=0 fall=1
 meas ac loop_gain_db find m300 at=1e4
 let gain = db(v(outgain)/v(ingain))
 meas ac a0_db find gain at=1e4
+let gain_low = db(v(outgain_low)/v(ingain_low))
+let gain_high = db(v(outgain_high)/v(ingain_high))
+meas ac a0_low_db find gain_low at=1e4
+meas ac a0_high_db find gain_high at=1e4
 
 let pm_deg = 180 + ph300
 let pm_200p_deg = 180 + ph200
@@ -141,6 +163,6 @@ let pm_reset_deg = 180 + phreset
 let pm_reset_open_deg = 180 + phresopen
 let ugf_mhz = f300/1e6
 let ugf_open_mhz = fopen/1e6
-print pm_deg pm_200p_deg pm_open_deg pm_reset_deg pm_reset_open_deg ugf_mhz ugf_open_mhz
+print pm_deg pm_200p_deg pm_open_deg pm_reset_deg pm_reset_open_deg ugf_mhz ugf_open_mhz a0_low_db a0_high_db
 .endc
 .end

@@ -31,22 +31,22 @@ Vrst rsts 0 {rstv*vdd}
 Rrst rsts rst 100
 
 * drive, switches and sensors
-xdrive VDD 0 ibd vcm vhi vlo none none dF fwd 0 drv_buf
-xswitch VDD 0 sel none D S dF ret sF sS vpark sw_cap
+xdrive VDD 0 ibd vcm vhi vlo none none dF fwd 0 on1 on2 on3 idle drv_buf
+xswitch VDD 0 sel none D S dF ret sF sS vpark on1 sw_cap
 Cx D S {cx}
 Cd D 0 5p
 Cs S 0 5p
-xoff VDD 0 none none D2 S2 dF ret sF sS vpark sw_cap
+xoff VDD 0 none none D2 S2 dF ret sF sS vpark on2 sw_cap
 Coff D2 S2 200p
 Cd2 D2 0 5p
 Cs2 S2 0 5p
-xref VDD 0 none none D3 S3 dF ret sF sS vpark sw_cap
+xref VDD 0 none none D3 S3 dF ret sF sS vpark on3 sw_cap
 Cref D3 S3 300p
 Cd3 D3 0 5p
 Cs3 S3 0 5p
 
 * amplifier, feedback capacitor and sampling load
-xcvc VDD 0 ibc vcm sS out sF rst cvc_amp
+xcvc VDD 0 ibc vcm sS out sF rst idle cvc_amp
 Xfeedback out sF sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
 Rdc out sF 1G
 Cload out 0 4p
@@ -82,7 +82,7 @@ Iinj10 0 f10 dc 0 ac 1
 * force switch resistance at the 0.9 V level, 1 mA through each
 Vron_supply vron 0 {vdd}
 Rron_sel vron selr 100
-xron vron 0 selr 0 Dr Sr dFr dSr sFr sSr vpkr sw_cap
+xron vron 0 selr 0 Dr Sr dFr dSr sFr sSr vpkr onr sw_cap
 Vron_d Dr 0 0.9
 Iron_d 0 dFr 1m
 Vron_s Sr 0 0.9

@@ -44,11 +44,33 @@ def first_settled(cycles, release, tolerance):
     raise PeriodError(f"no cycle before the last one within {tolerance} of M = {settled:.5f}")
 
 
-def need(cycles, count, bench):
-    """The first count cycles after the one that the sequencer discards at wake."""
-    if len(cycles) < count + 1:
-        raise PeriodError(f"{bench} needs {count} cycles after the discarded one, the run has {len(cycles)}")
-    return cycles[1:count + 1]
+def cycle_step(data, cycle, vdd):
+    """Index of the bench's step signal that is high over all of the cycle's C_x phases, else None.
+
+    The bench changes its step while the sensor is parked, so a cycle belongs to the step under which
+    its sensor phases ran."""
+    names = sorted(name for name in data if name.startswith("step") and name[4:].isdigit())
+    if not names:
+        raise PeriodError("the waveforms have no step signals")
+    sensor_start = cycle.end - cycle.t_x
+    steps = set()
+    for k, time in enumerate(data["time"]):
+        if sensor_start <= time <= cycle.end:
+            high = [int(name[4:]) for name in names if data[name][k] > vdd / 2]
+            steps.add(high[0] if len(high) == 1 else None)
+    return steps.pop() if len(steps) == 1 else None
+
+
+def points(data, cycles, vdd, wanted, bench):
+    """The first whole cycle of each wanted step; a step with none fails."""
+    steps = [cycle_step(data, cycle, vdd) for cycle in cycles]
+    chosen = []
+    for step in wanted:
+        inside = [cycle for cycle, found in zip(cycles, steps) if found == step]
+        if not inside:
+            raise PeriodError(f"{bench}: step {step} has no whole cycle (steps of the cycles: {steps})")
+        chosen.append(inside[0])
+    return chosen
 
 
 def clock_stop_figures(data, vdd):
@@ -95,21 +117,25 @@ def figures(bench, data, vdd, arguments):
         print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
               f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
     if bench == "sim":
-        (cycle,) = need(cycles, 1, bench)
+        cycle = cycles[0]
         return {"m": cycle.m, "t_off_us": cycle.t_off * 1e6, "t_ref_us": cycle.t_ref * 1e6,
                 "t_x_us": cycle.t_x * 1e6,
                 "idd_ma": abs(mean_current(data, cycle.start, cycle.end)) * 1e3}
     if bench == "lin":
-        points = list(zip(arguments.cx_pf, (c.m for c in need(cycles, 3, bench))))
-        return {"dev_pct": worst_deviation_pct(points)}
+        chosen = points(data, cycles, vdd, (0, 1, 2), bench)
+        return {"dev_pct": worst_deviation_pct(list(zip(arguments.cx_pf, (c.m for c in chosen))))}
     if bench == "leak":
-        open_, r500k, r200k = (c.m for c in need(cycles, 3, bench))
+        open_, r500k, r200k = (c.m for c in points(data, cycles, vdd, (0, 1, 2), bench))
         return {"err_500k_pf": abs(r500k - open_) * SPAN_PF, "err_200k_pf": abs(r200k - open_) * SPAN_PF}
     if bench == "supply":
-        low, _, high = (c.m for c in need(cycles, 3, bench))
+        low, high = (c.m for c in points(data, cycles, vdd, (0, 2), bench))
         return {"dm_pct": abs(high - low) * 100}
     if bench == "wake":
-        return {"t_us": first_settled(cycles[1:], arguments.release_us * 1e-6, 0.005) * 1e6}
+        if len(cycles) < 4:
+            raise PeriodError(f"wake has {len(cycles)} cycles, it needs 4 or more")
+        last = [c.m for c in cycles[-3:]]
+        return {"t_us": first_settled(cycles, arguments.release_us * 1e-6, 0.005) * 1e6,
+                "m_spread_pct": (max(last) - min(last)) * 100}
     raise PeriodError(f"no figures for bench {bench}")
 
 

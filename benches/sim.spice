@@ -1,4 +1,4 @@
-ulua-hygro whole circuit: wake, the discarded cycle and one valid cycle at 250 pF, R_x open
+ulua-hygro whole circuit: wake and one cycle at 250 pF, R_x open
 
 .param cx0=250p cx1=250p cx2=250p rx0=1e12 rx1=1e12 rx2=1e12 logic_high={vdd}
 vsrc vsrc 0 pwl(0 0 5u {vdd})
@@ -10,8 +10,9 @@ vrun clk_run 0 dc {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
-tran 2n 225u 0 4n
-wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
+save v(done1) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
+stop when v(done1) > 0.9
+tran 2n 150u 0 4n
+wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(RDY) i(vsup)
 .endc
 .end

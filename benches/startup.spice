@@ -9,7 +9,7 @@ rpd pd_source pd 100
 
 x1 VDD 0 pd ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
 vsense_vref ib_vref vref_in 0
-x2 VDD 0 pd vref_in vcm vhi vlo vcmi vsmp vpark vref
+x2 VDD 0 pd vref_in vcm vhi vlo vcmi vsmp vpark vref_fb vref_fb vref
 
 * receiver diodes
 vsense_cvc ib_cvc load_cvc 0

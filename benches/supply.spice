@@ -14,8 +14,9 @@ vrun clk_run 0 dc 1.8
 .control
 set wr_singlescale
 set wr_vecnames
-save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
-tran 2n 400u 0 4n
-wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
+save v(done3) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
+stop when v(done3) > 0.9
+tran 2n 330u 0 4n
+wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
 .endc
 .end

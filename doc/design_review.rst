@@ -116,3 +116,80 @@ figure (``xfer.residue_pct``) is a row of ``signoff/hygro.toml``.
        label held before the edge.
      - The Icarus table bench checks the label inside each phase; the period tests use trains whose
        labels change 400 ns after the edge
+
+Review of the first landing
+---------------------------
+
+Rows R14 to R22 come from a reading of the landed netlists, benches, sequencer and notes, made after
+the first whole circuit converted, and from the per-cycle periods of its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - In 7 of 28 whole-circuit runs the sequencer in Icarus missed one OUT edge: the bench's q bridge
+       reported X between 0.85 and 0.95 V, X entered the synchroniser and the phase count fell one
+       behind q, so every later packet shortened its phase and M read 0.59 to 0.71.
+     - serious
+     - One bridge threshold at half the supply. The sequencer restarts the cycle when q disagrees with
+       the phase parity or an edge comes inside the CVC's job, labels the restart SEL = 3, and changes
+       labels only after the job; the period script takes a cycle only when the next edge is C_off 0.
+     - ``tests/rtl/hygro_seq_recovery_tb.sv`` through ``tests/test_sequencer.py`` (dropped edge, narrow
+       pulses, X on q, a pulse in a last phase); every whole-circuit row
+   * - R15
+     - PD low and CLK stopped: the plates park but drv_buf and the CVC keep running with their loops
+       open, dF and sF run to a rail, the off force switches leak into the grounded pins, and sw_cap
+       opens its D-to-S short whenever it parks.
+     - serious
+     - While parked the D-to-S short holds; with no bank switched on, drv_buf closes its own loop at
+       its reference and the CVC closes its loop in reset, so both force buses sit near V_cm.
+     - ``clkstop.dc_mv`` (worst plate-to-plate DC of the three capacitors) at every corner
+   * - R16
+     - The clock-loss timer was benched at 20 MHz, but pd_ctl sees clk_alive (CLK / 16), and each
+       edge emptied only part of the timer, so its running peak came near its trip.
+     - serious
+     - The bench drives clk_alive through two logic inverters of the kit; a 0.2 pF capacitor widens
+       the detector's window so that every edge empties the timer.
+     - ``pdctl.timer_peak_of_trip`` (at most 0.5) and ``pdctl.t_park_us`` at every corner
+   * - R17
+     - ``benches/post.py`` took points by cycle order, so one dropped cycle moved each point onto
+       its neighbour's condition.
+     - serious
+     - The decks write their step signals; each cycle takes the step in force over its C_x phases, and
+       a step with no whole cycle fails.
+     - ``tests/test_post.py`` (a lost cycle, a step change inside the sensor phases, no step signals)
+   * - R18
+     - ``xfer`` drove up only, though half the packets use vlo, where vo rises to V_cm + 0.3 V near
+       the cascode's top.
+     - minor
+     - ``xfer`` runs both drive signs and keeps the worse residue; ``pm_cvc`` prints the CVC's
+       open-loop gain with its output at 0.5 V and 1.1 V.
+     - ``xfer.residue_pct``; ``pm_cvc.a0_low_db`` and ``pm_cvc.a0_high_db`` (printed)
+   * - R19
+     - The supply bench drove the blocks' logic inputs at 1.8 V while VDD was 1.62 or 1.98 V.
+     - minor
+     - The sequencer's outputs reach the blocks at the macro's own supply in every bench, and its
+       inputs see a threshold at half that supply.
+     - ``benches/circuit.inc``; ``supply.dm_pct``
+   * - R20
+     - vref's V_BE/R loop had no stability row, though its note records that it once rang.
+     - serious
+     - An own phase-margin bench with the load vref sees in the macro.
+     - ``pm_vref.pm_deg`` at every corner
+   * - R21
+     - A circuit fault that moves a model parameter would move the model with it, and only a
+       whole-circuit row would show it.
+     - serious
+     - The block fits get a short command bench of their own with rows on each parameter.
+     - Not built yet (with the model); listed in ``signoff/pending``
+   * - R22
+     - M of consecutive settled cycles at fixed conditions moved by up to 0.24 % of span.
+     - serious
+     - See ``doc/notes/time-step.md`` for the cause found and what was changed.
+     - ``wake.m_spread_pct`` (at most 0.05 % of span) at every corner

@@ -4,10 +4,11 @@
 // of C_off, C_ref and C_x make one 24-phase cycle. Each phase pumps the packet that the CVC sampled
 // during the phase before, while the CVC samples the next phase's packet on the other C_o, so the CVC
 // works one phase ahead. After reset the sequencer waits WAKE_CYCLES with the integrator in reset, then
-// starts a cycle at the first falling edge of q. A phase longer than WATCHDOG_CYCLES sets ERR and
-// restarts the cycle; a phase shorter than the CVC's job, or a q level that disagrees with the phase
-// count (a lost or extra edge), restarts it without ERR, and the label SEL = 3 marks the restart.
-// RDY rises once the first cycle after wake is whole.
+// starts at the first falling edge of q with two warm-up phases on C_x (labelled SEL = 3), so the
+// first cycle's C_off phases follow a C_x job exactly as every later cycle's do. A phase longer than
+// WATCHDOG_CYCLES sets ERR and restarts; a phase shorter than the CVC's job, or a q level that
+// disagrees with the phase count (a lost or extra edge), restarts without ERR. RDY rises once the
+// first cycle after wake is whole.
 
 `timescale 10ns / 10ns
 
@@ -126,6 +127,7 @@ module hygro_seq #(
   logic [4:0] job_phase;             // phase whose packet the CVC samples
   logic       pump_active;           // phase has a packet to pump (not the arming ramp)
   logic       cycle_done;            // a whole cycle since wake
+  logic       warmup;                // the two C_x phases ahead of the first cycle
 
   logic watchdog_fired;
   assign watchdog_fired = (state != WAKE) && (phase_count == 9'(WATCHDOG_CYCLES - 1)) && !q_edge;
@@ -148,6 +150,7 @@ module hygro_seq #(
       job_phase        <= '0;
       pump_active      <= 1'b0;
       cycle_done       <= 1'b0;
+      warmup           <= 1'b0;
       err              <= 1'b0;
     end else begin
       phase_count <= (q_edge || state == WAKE) ? '0 : phase_count + 9'd1;
@@ -161,7 +164,7 @@ module hygro_seq #(
           wake_count <= wake_count + 9'd1;
           if (wake_count == 9'(WAKE_CYCLES - 1)) begin
             state      <= ARM;
-            job_phase  <= 5'd0;
+            job_phase  <= 5'd22;
             job_active <= 1'b1;
             step       <= '0;
           end
@@ -171,9 +174,10 @@ module hygro_seq #(
         ARM: begin
           if (q_fall) begin
             state       <= RUN;
-            phase       <= 5'd0;
+            phase       <= 5'd22;
+            warmup      <= 1'b1;
             pump_active <= 1'b1;
-            job_phase   <= 5'd1;
+            job_phase   <= 5'd23;
             job_active  <= 1'b1;
             step        <= '0;
           end
@@ -185,8 +189,10 @@ module hygro_seq #(
             job_phase  <= next_phase(job_phase);
             job_active <= 1'b1;
             step       <= '0;
-            if (phase == 5'd23)
-              cycle_done <= 1'b1;
+            if (phase == 5'd23) begin
+              cycle_done <= !warmup || cycle_done;
+              warmup     <= 1'b0;
+            end
           end
         end
 
@@ -282,7 +288,7 @@ module hygro_seq #(
       else if (label_count != 0)
         label_count <= label_count - 4'd1;
 
-      if (state != RUN) begin
+      if (state != RUN || warmup) begin
         sel <= SEL_NONE;
         ph  <= 3'd7;
       end else if (label_count == 4'd1) begin

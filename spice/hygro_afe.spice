@@ -6,7 +6,7 @@
 
 * bias, references, power-down
 xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
-xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp vpark vref
+xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp vpark vref_fb vref_fb vref
 xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
 * charge path

@@ -52,11 +52,12 @@ def test_recovery_from_lost_and_extra_edges(tmp_path):
     assert all(cycle.m == pytest.approx(0.5, abs=1e-9) for cycle in cycles)
     assert all(cycle.end - cycle.start == pytest.approx(CYCLE_US * 1e-6, abs=1e-9) for cycle in cycles)
 
-    # No reported cycle holds a damage, and a whole cycle starts within an arming ramp of each.
+    # No reported cycle holds a damage, and a whole cycle starts within an arming ramp and two
+    # warm-up phases of each.
     for time, kind in damages:
         assert not any(cycle.start <= time <= cycle.end for cycle in cycles), kind
         following = [cycle.start - time for cycle in cycles if cycle.start > time]
-        limit = 5e-6 if kind != "unseen" else CYCLE_US * 1e-6
+        limit = 10e-6 if kind != "unseen" else CYCLE_US * 1e-6
         assert following and following[0] < limit, kind
 
     # Cycles follow each other without a gap, except where a damage voided one.

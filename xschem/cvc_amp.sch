@@ -9,7 +9,7 @@ T {bias} 160 -720 0 0 0.3 0.3 {}
 T {fold sources, PMOS cascodes} 1200 -720 0 0 0.3 0.3 {}
 T {input pair and tail} 1560 -580 0 0 0.3 0.3 {}
 T {NMOS cascode mirror} 1560 360 0 0 0.3 0.3 {}
-T {reset switch and its inverter} 2520 -720 0 0 0.3 0.3 {}
+T {reset switch, closed on rst or idle} 2520 -720 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -620 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 420 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 260 0 0 {name=p3 lab=ibn}
@@ -18,9 +18,10 @@ C {devices/ipin.sym} 0 -200 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} 3480 40 0 0 {name=p6 lab=out}
 C {devices/iopin.sym} 3480 340 0 0 {name=p7 lab=sF}
 C {devices/ipin.sym} 0 100 0 0 {name=p8 lab=rst}
+C {devices/ipin.sym} 0 180 0 0 {name=p9 lab=idle}
 
 N 0 -620 2240 -620 {lab=VDD}
-N 0 420 2520 420 {lab=VSS}
+N 0 420 2240 420 {lab=VSS}
 
 N 0 -200 80 -200 {lab=inn}
 C {devices/capa.sym} 80 -170 0 0 {name=Cw1 value=1p}
@@ -197,26 +198,72 @@ T {matched to MN1} 2252 360 0 0 0.2 0.2 {}
 
 N 2240 40 3020 40 {lab=out}
 N 3020 40 3480 40 {lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 180 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=8 nf=2}
-N 2520 180 2520 150 {lab=VDD}
-N 2520 150 2520 120 {lab=VDD}
-C {devices/lab_pin.sym} 2520 120 0 1 {name=l28 lab=VDD}
-N 2520 210 2520 270 {lab=rstn}
-N 2520 270 2520 330 {lab=rstn}
-T {inverter pull-up} 2532 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 360 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
-N 2520 360 2520 390 {lab=VSS}
-N 2520 390 2520 420 {lab=VSS}
-T {inverter, drives 200 um
-of PMOS gate} 2532 390 0 0 0.2 0.2 {}
-N 2480 180 2460 180 {lab=rst}
-N 2460 180 2460 270 {lab=rst}
-N 2460 270 2460 360 {lab=rst}
-N 2460 360 2480 360 {lab=rst}
-N 2460 270 2400 270 {lab=rst}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=l29 lab=rst}
-N 2520 270 2760 270 {lab=rstn}
-C {devices/lab_wire.sym} 2680 270 0 0 {name=l30 lab=rstn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CL model=cap_mim_m3_1 spiceprefix=X W=50 L=50 MF=1}
+N 3400 40 3400 70 {lab=out}
+N 3400 130 3400 170 {lab=VSS}
+C {devices/lab_pin.sym} 3400 170 0 0 {name=lcl lab=VSS}
+T {5 pF: 60 degrees with the
+sensor open at ss_cold} 3420 90 0 0 0.2 0.2 {}
+N 2240 -620 2600 -620 {lab=VDD}
+N 2600 -620 3140 -620 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -520 0 0 {name=MI3 model=pfet_01v8 spiceprefix=X L=0.15 W=16 nf=4}
+N 2560 -520 2500 -520 {lab=idle}
+C {devices/lab_pin.sym} 2500 -520 0 0 {name=l28 lab=idle}
+N 2600 -620 2600 -550 {lab=VDD}
+N 2600 -550 2600 -520 {lab=VDD}
+N 2600 -490 2600 -390 {lab=rstn_stack}
+C {devices/lab_wire.sym} 2600 -480 3 0 {name=l34 lab=rstn_stack}
+T {NOR2 series pull-up} 2612 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -360 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=16 nf=4}
+N 2560 -360 2500 -360 {lab=rst}
+C {devices/lab_pin.sym} 2500 -360 0 0 {name=l29 lab=rst}
+N 2600 -360 2710 -360 {lab=VDD}
+C {devices/lab_pin.sym} 2710 -360 0 1 {name=l35 lab=VDD}
+N 2600 -330 2600 -260 {lab=rstn}
+N 2600 -260 2600 -190 {lab=rstn}
+T {NOR2 series pull-up, twice
+the width for the stack} 2612 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -160 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
+N 2560 -160 2500 -160 {lab=rst}
+C {devices/lab_pin.sym} 2500 -160 0 0 {name=l36 lab=rst}
+N 2600 -160 2600 -130 {lab=VSS}
+N 2600 -130 2600 -60 {lab=VSS}
+C {devices/lab_pin.sym} 2600 -60 0 1 {name=l37 lab=VSS}
+T {NOR2 pull-down, drives 200 um
+of PMOS gate} 2612 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 -160 0 0 {name=MI4 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
+N 2820 -160 2760 -160 {lab=idle}
+C {devices/lab_pin.sym} 2760 -160 0 0 {name=l38 lab=idle}
+N 2860 -160 2860 -130 {lab=VSS}
+N 2860 -130 2860 -60 {lab=VSS}
+C {devices/lab_pin.sym} 2860 -60 0 1 {name=l39 lab=VSS}
+T {NOR2 pull-down} 2872 -125 0 0 0.2 0.2 {}
+N 2600 -260 2860 -260 {lab=rstn}
+N 2860 -260 2860 -190 {lab=rstn}
+N 2860 -260 3080 -260 {lab=rstn}
+C {devices/lab_wire.sym} 3000 -260 0 0 {name=l30 lab=rstn}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -520 0 0 {name=MI5 model=pfet_01v8 spiceprefix=X L=0.15 W=8 nf=2}
+N 3140 -620 3140 -550 {lab=VDD}
+N 3140 -550 3140 -520 {lab=VDD}
+N 3140 -490 3140 -260 {lab=rsta}
+N 3140 -260 3140 -190 {lab=rsta}
+N 3140 -260 3200 -260 {lab=rsta}
+C {devices/lab_pin.sym} 3200 -260 0 1 {name=l40 lab=rsta}
+T {inverter pull-up} 3152 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -160 0 0 {name=MI6 model=nfet_01v8 spiceprefix=X L=0.15 W=4 nf=1}
+N 3140 -160 3140 -130 {lab=VSS}
+N 3140 -130 3140 -60 {lab=VSS}
+C {devices/lab_pin.sym} 3140 -60 0 1 {name=l41 lab=VSS}
+T {inverter, drives 40 um
+of NMOS gate} 3152 -125 0 0 0.2 0.2 {}
+N 3100 -520 3080 -520 {lab=rstn}
+N 3080 -520 3080 -260 {lab=rstn}
+N 3080 -260 3080 -160 {lab=rstn}
+N 3080 -160 3100 -160 {lab=rstn}
+
+N 2760 270 2700 270 {lab=rstn}
+C {devices/lab_pin.sym} 2700 270 0 0 {name=l42 lab=rstn}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 270 0 0 {name=MR2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=100 nf=20 mult=2}
 N 2800 270 2910 270 {lab=VDD}
@@ -226,8 +273,8 @@ at ss_cold} 2812 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 270 2 0 {name=MR1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=40 nf=8}
 N 3240 270 3130 270 {lab=VSS}
 C {devices/lab_pin.sym} 3130 270 0 0 {name=l32 lab=VSS}
-N 3280 270 3340 270 {lab=rst}
-C {devices/lab_pin.sym} 3340 270 0 1 {name=l33 lab=rst}
+N 3280 270 3340 270 {lab=rsta}
+C {devices/lab_pin.sym} 3340 270 0 1 {name=l33 lab=rsta}
 T {lvt, 0.8 V level at ss_cold} 3082 300 0 0 0.2 0.2 {}
 N 2800 240 2800 200 {lab=out}
 N 2800 200 3020 200 {lab=out}
@@ -235,6 +282,19 @@ N 3020 200 3240 200 {lab=out}
 N 3240 200 3240 240 {lab=out}
 N 3020 40 3020 200 {lab=out}
 N 2800 300 2800 340 {lab=sF}
-N 2800 340 3240 340 {lab=sF}
+N 2800 340 3020 340 {lab=sF}
+N 3020 340 3240 340 {lab=sF}
 N 3240 340 3240 300 {lab=sF}
 N 3240 340 3480 340 {lab=sF}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 440 2 1 {name=ML model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
+N 3020 340 3020 410 {lab=sF}
+N 2980 440 2920 440 {lab=idle}
+C {devices/lab_pin.sym} 2920 440 0 0 {name=l43 lab=idle}
+N 3020 440 3130 440 {lab=VSS}
+C {devices/lab_pin.sym} 3130 440 0 1 {name=l44 lab=VSS}
+N 3020 470 3020 590 {lab=inn}
+C {devices/lab_pin.sym} 3020 590 0 1 {name=l45 lab=inn}
+T {with no bank on, joins the
+input to sF, so the amplifier
+in reset holds sF and vo at V_cm} 3032 475 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ T {input pair} 1720 -340 0 0 0.3 0.3 {}
 T {PMOS output drive} 1900 -720 0 0 0.3 0.3 {}
 T {NMOS output drive} 2640 -720 0 0 0.3 0.3 {}
 T {output load} 3380 340 0 0 0.3 0.3 {}
+T {idle detect} 3780 20 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -820 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 700 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 540 0 0 {name=p3 lab=ibn}
@@ -27,11 +28,18 @@ C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=dn}
 C {devices/opin.sym} 3700 420 0 0 {name=p9 lab=dF}
 C {devices/ipin.sym} 0 120 0 0 {name=p10 lab=dS}
 C {devices/ipin.sym} 0 -740 0 0 {name=p11 lab=pd}
+C {devices/ipin.sym} 0 360 0 0 {name=p12 lab=on_off}
+C {devices/ipin.sym} 0 420 0 0 {name=p13 lab=on_ref}
+C {devices/ipin.sym} 0 480 0 0 {name=p14 lab=on_x}
+C {devices/opin.sym} 4560 530 0 0 {name=p15 lab=idle}
 
 N 0 -820 1720 -820 {lab=VDD}
 N 1720 -820 2380 -820 {lab=VDD}
 N 2380 -820 2620 -820 {lab=VDD}
 N 0 700 3560 700 {lab=VSS}
+N 3560 700 3880 700 {lab=VSS}
+N 3880 700 4140 700 {lab=VSS}
+N 4140 700 4400 700 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -500 0 0 {name=MS1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
 N 260 -500 200 -500 {lab=up}
@@ -356,17 +364,82 @@ N 3100 420 3100 530 {lab=dF}
 T {32 x the diode, 0.64 mA idle,
 its gm sets the D pin impedance} 3112 -445 0 0 0.2 0.2 {}
 
-N 3100 420 3360 420 {lab=dF}
+N 3100 420 3260 420 {lab=dF}
+N 3260 420 3360 420 {lab=dF}
 N 3360 420 3560 420 {lab=dF}
 N 3560 420 3700 420 {lab=dF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 500 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=100}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 500 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=136}
 N 3360 420 3360 470 {lab=dF}
 N 3360 530 3360 700 {lab=VSS}
-T {180 pF holds the crossover
+T {245 pF holds the crossover
 below the gate poles when
-the sensor floats} 3372 545 0 0 0.2 0.2 {}
+the sensor floats (60 degrees
+at ss_cold needs this much)} 3372 545 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3560 500 0 0 {name=Cw1 value=0.06p}
 N 3560 420 3560 470 {lab=dF}
 N 3560 530 3560 700 {lab=VSS}
 T {wire load, force
 bus 300 um} 3572 545 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 200 0 0 {name=MR model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
+N 3220 200 3180 200 {lab=idle}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l47 lab=idle}
+N 3260 200 3370 200 {lab=VSS}
+C {devices/lab_pin.sym} 3370 200 0 1 {name=l48 lab=VSS}
+N 3260 170 3260 110 {lab=dS}
+C {devices/lab_pin.sym} 3260 110 0 1 {name=l49 lab=dS}
+N 3260 230 3260 420 {lab=dF}
+T {closes the loop at the selected
+reference while no bank is on,
+so dF waits near V_cm instead
+of at a rail} 3272 235 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3860 180 0 0 {name=MI1 model=pfet_01v8 spiceprefix=X L=0.15 W=3 nf=1}
+N 3840 180 3780 180 {lab=on_off}
+C {devices/lab_pin.sym} 3780 180 0 0 {name=l50 lab=on_off}
+N 3880 110 3880 150 {lab=VDD}
+N 3880 150 3880 180 {lab=VDD}
+C {devices/lab_pin.sym} 3880 110 0 1 {name=l51 lab=VDD}
+N 3880 210 3880 290 {lab=idle_1}
+C {devices/lab_wire.sym} 3880 225 3 0 {name=l52 lab=idle_1}
+T {no bank switched on, plain
+VDD as idle is high in pd} 3892 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 320 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=3 nf=1}
+N 3840 320 3780 320 {lab=on_ref}
+C {devices/lab_pin.sym} 3780 320 0 0 {name=l53 lab=on_ref}
+N 3880 320 3990 320 {lab=VDD}
+C {devices/lab_pin.sym} 3990 320 0 1 {name=l54 lab=VDD}
+N 3880 350 3880 430 {lab=idle_2}
+C {devices/lab_wire.sym} 3880 365 3 0 {name=l55 lab=idle_2}
+T {NOR3 series pull-up} 3892 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 460 0 0 {name=MI3 model=pfet_01v8 spiceprefix=X L=0.15 W=3 nf=1}
+N 3840 460 3780 460 {lab=on_x}
+C {devices/lab_pin.sym} 3780 460 0 0 {name=l56 lab=on_x}
+N 3880 460 3990 460 {lab=VDD}
+C {devices/lab_pin.sym} 3990 460 0 1 {name=l57 lab=VDD}
+N 3880 490 3880 530 {lab=idle}
+N 3880 530 3880 570 {lab=idle}
+T {NOR3 series pull-up} 3892 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 600 0 0 {name=MI4 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 3840 600 3780 600 {lab=on_off}
+C {devices/lab_pin.sym} 3780 600 0 0 {name=l58 lab=on_off}
+N 3880 600 3880 630 {lab=VSS}
+N 3880 630 3880 700 {lab=VSS}
+T {NOR3 pull-down} 3892 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 600 0 0 {name=MI5 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4100 600 4040 600 {lab=on_ref}
+C {devices/lab_pin.sym} 4040 600 0 0 {name=l59 lab=on_ref}
+N 4140 600 4140 630 {lab=VSS}
+N 4140 630 4140 700 {lab=VSS}
+T {NOR3 pull-down} 4152 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 600 0 0 {name=MI6 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4360 600 4300 600 {lab=on_x}
+C {devices/lab_pin.sym} 4300 600 0 0 {name=l60 lab=on_x}
+N 4400 600 4400 630 {lab=VSS}
+N 4400 630 4400 700 {lab=VSS}
+T {NOR3 pull-down} 4412 635 0 0 0.2 0.2 {}
+N 3880 530 4140 530 {lab=idle}
+N 4140 530 4140 570 {lab=idle}
+N 4140 530 4400 530 {lab=idle}
+N 4400 530 4400 570 {lab=idle}
+N 4400 530 4560 530 {lab=idle}

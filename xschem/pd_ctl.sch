@@ -119,17 +119,17 @@ T {clock-loss timer} 1100 670 0 0 0.3 0.3 {}
 T {park = PD or clock lost} 1800 670 0 0 0.3 0.3 {}
 T {delay stage} 340 1060 0 0 0.2 0.2 {}
 T {delay stage} 340 1260 0 0 0.2 0.2 {}
-T {delay stage,
-long for a few ns} 560 1060 0 0 0.2 0.2 {}
+T {delay stage, long,
+slows clk_2 rising} 560 1060 0 0 0.2 0.2 {}
 T {delay stage} 560 1260 0 0 0.2 0.2 {}
 T {delayed inverse
 of CLK} 780 1060 0 0 0.2 0.2 {}
 T {delayed inverse
 of CLK} 780 1260 0 0 0.2 0.2 {}
-T {on for the few ns
+T {on for a short window
 after each rising edge} 980 1370 0 0 0.2 0.2 {}
 T {series pair empties the
-timer in a few edges} 980 1490 0 0 0.2 0.2 {}
+timer at every edge} 980 1490 0 0 0.2 0.2 {}
 T {no current in pd} 1300 872 0 0 0.2 0.2 {}
 T {2 MOhm in four pieces} 1340 962 0 0 0.2 0.2 {}
 T {timer resistor} 1340 1042 0 0 0.2 0.2 {}
@@ -182,6 +182,12 @@ C {devices/lab_wire.sym} 720 1120 0 0 {name=l6 lab=clk_2}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 1020 0 0 {name=MC5 model=pfet_01v8_hvt spiceprefix=X L=1 W=0.42}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1220 0 0 {name=MC6 model=nfet_01v8 spiceprefix=X L=1 W=0.42}
 N 720 1020 720 1120 {lab=clk_2}
+N 630 1120 630 1370 {lab=clk_2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 1400 0 0 {name=CD model=cap_mim_m3_1 spiceprefix=X W=10 L=10 MF=1}
+N 630 1430 630 1560 {lab=VSS}
+T {0.2 pF: widens the discharge
+window so that every clk_alive
+edge empties the timer} 650 1440 0 0 0.2 0.2 {}
 N 720 1120 720 1220 {lab=clk_2}
 N 760 800 760 990 {lab=VDD}
 N 760 990 760 1020 {lab=VDD}

@@ -15,6 +15,7 @@ Without it the off standard PMOS leaks about 0.9 uA a bank at ff_hot, mostly MA1
 T {input inverters} 700 160 0 0 0.3 0.3 {}
 T {select request, waits for the park switches to open} 1300 160 0 0 0.3 0.3 {}
 T {park request, waits for the select switches to open} 2720 160 0 0 0.3 0.3 {}
+T {D to S short, held in park and in pd} 4140 160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 200 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 900 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 700 0 0 {name=p3 lab=sel}
@@ -26,6 +27,7 @@ C {devices/iopin.sym} 0 -440 0 1 {name=p8 lab=dS}
 C {devices/iopin.sym} 0 -100 0 1 {name=p9 lab=sF}
 C {devices/iopin.sym} 0 -40 0 1 {name=p10 lab=sS}
 C {devices/iopin.sym} 0 20 0 1 {name=p11 lab=vpark}
+C {devices/opin.sym} 2520 560 0 0 {name=p12 lab=on}
 
 N 300 -700 700 -700 {lab=D}
 N 700 -700 1300 -700 {lab=D}
@@ -134,8 +136,8 @@ N 1300 -40 1700 -40 {lab=sS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -600 0 0 {name=SK1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
 N 2300 -630 2300 -700 {lab=D}
-N 2260 -600 2200 -600 {lab=park}
-C {devices/lab_pin.sym} 2200 -600 0 0 {name=l17 lab=park}
+N 2260 -600 2200 -600 {lab=shorton}
+C {devices/lab_pin.sym} 2200 -600 0 0 {name=l17 lab=shorton}
 N 2300 -600 2410 -600 {lab=VSS}
 C {devices/lab_pin.sym} 2410 -600 0 1 {name=l18 lab=VSS}
 N 2300 -570 2300 -300 {lab=S}
@@ -143,8 +145,8 @@ T {D to S short,
 no current to speak of} 2312 -568 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -600 2 1 {name=SK2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=10 nf=2}
 N 2700 -630 2700 -700 {lab=D}
-N 2660 -600 2620 -600 {lab=parkn}
-C {devices/lab_pin.sym} 2620 -600 0 0 {name=l19 lab=parkn}
+N 2660 -600 2620 -600 {lab=shortoff}
+C {devices/lab_pin.sym} 2620 -600 0 0 {name=l19 lab=shortoff}
 N 2700 -600 2810 -600 {lab=VDD}
 C {devices/lab_pin.sym} 2810 -600 0 1 {name=l20 lab=VDD}
 N 2700 -570 2700 -300 {lab=S}
@@ -216,6 +218,8 @@ N 200 200 780 200 {lab=VDD}
 N 780 200 1080 200 {lab=VDD}
 N 1080 200 2160 200 {lab=VDD}
 N 2160 200 3580 200 {lab=VDD}
+N 3580 200 4280 200 {lab=VDD}
+N 4280 200 4580 200 {lab=VDD}
 N 0 900 480 900 {lab=VSS}
 N 480 900 780 900 {lab=VSS}
 N 780 900 1080 900 {lab=VSS}
@@ -229,6 +233,8 @@ N 2800 900 3040 900 {lab=VSS}
 N 3040 900 3280 900 {lab=VSS}
 N 3280 900 3580 900 {lab=VSS}
 N 3580 900 3880 900 {lab=VSS}
+N 3880 900 4280 900 {lab=VSS}
+N 4280 900 4880 900 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 180 300 0 0 {name=MH1 model=pfet_01v8_hvt spiceprefix=X L=0.15 W=80 nf=16}
 N 200 200 200 270 {lab=VDD}
@@ -376,7 +382,6 @@ C {devices/lab_pin.sym} 2570 300 0 1 {name=l55 lab=VDD}
 N 2460 330 2460 560 {lab=on}
 N 2460 560 2460 790 {lab=on}
 N 2460 560 2520 560 {lab=on}
-C {devices/lab_pin.sym} 2520 560 0 1 {name=l56 lab=on}
 T {pull-up for the same load, gated rail,
 on is low in pd} 2472 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 820 0 0 {name=MA9 model=nfet_01v8 spiceprefix=X L=0.15 W=10 nf=2}
@@ -478,3 +483,58 @@ N 3840 300 3820 300 {lab=parkn}
 N 3820 300 3820 560 {lab=parkn}
 N 3820 560 3820 820 {lab=parkn}
 N 3820 820 3840 820 {lab=parkn}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4260 300 0 0 {name=MS1 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4240 300 4180 300 {lab=parkn}
+C {devices/lab_pin.sym} 4180 300 0 0 {name=l76 lab=parkn}
+N 4280 200 4280 270 {lab=VDD}
+N 4280 270 4280 300 {lab=VDD}
+N 4280 330 4280 560 {lab=shorton}
+N 4280 560 4280 630 {lab=shorton}
+T {NAND2 pull-up on VDD,
+shorton is high in pd} 4292 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 300 0 0 {name=MS2 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4540 300 4480 300 {lab=pdn}
+C {devices/lab_pin.sym} 4480 300 0 0 {name=l77 lab=pdn}
+N 4580 200 4580 270 {lab=VDD}
+N 4580 270 4580 300 {lab=VDD}
+N 4580 330 4580 560 {lab=shorton}
+T {NAND2 pull-up} 4592 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 660 0 0 {name=MS3 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4240 660 4180 660 {lab=parkn}
+C {devices/lab_pin.sym} 4180 660 0 0 {name=l78 lab=parkn}
+N 4280 660 4390 660 {lab=VSS}
+C {devices/lab_pin.sym} 4390 660 0 1 {name=l79 lab=VSS}
+N 4280 690 4280 790 {lab=short_stack}
+C {devices/lab_wire.sym} 4280 700 3 0 {name=l80 lab=short_stack}
+T {short holds while parked
+or in pd} 4292 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 820 0 0 {name=MS4 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4240 820 4180 820 {lab=pdn}
+C {devices/lab_pin.sym} 4180 820 0 0 {name=l81 lab=pdn}
+N 4280 820 4280 850 {lab=VSS}
+N 4280 850 4280 900 {lab=VSS}
+T {NAND2 series pull-down} 4292 855 0 0 0.2 0.2 {}
+N 4280 560 4580 560 {lab=shorton}
+N 4580 560 4820 560 {lab=shorton}
+C {devices/lab_wire.sym} 4740 560 0 0 {name=l82 lab=shorton}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4860 300 0 0 {name=MS5 model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1}
+N 4880 270 4880 240 {lab=vdd_gate}
+C {devices/lab_pin.sym} 4880 240 0 1 {name=l83 lab=vdd_gate}
+N 4880 300 4990 300 {lab=VDD}
+C {devices/lab_pin.sym} 4990 300 0 1 {name=l84 lab=VDD}
+N 4880 330 4880 560 {lab=shortoff}
+N 4880 560 4880 790 {lab=shortoff}
+N 4880 560 4940 560 {lab=shortoff}
+C {devices/lab_pin.sym} 4940 560 0 1 {name=l85 lab=shortoff}
+T {inverter pull-up, gated rail,
+shortoff is low in pd} 4892 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4860 820 0 0 {name=MS6 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1}
+N 4880 820 4880 850 {lab=VSS}
+N 4880 850 4880 900 {lab=VSS}
+T {inverter} 4892 855 0 0 0.2 0.2 {}
+N 4840 300 4820 300 {lab=shorton}
+N 4820 300 4820 560 {lab=shorton}
+N 4820 560 4820 820 {lab=shorton}
+N 4820 820 4840 820 {lab=shorton}

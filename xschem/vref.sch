@@ -156,9 +156,10 @@ out of triode at ff_hot} 2180 800 0 1 0.2 0.2 {}
 T {mirror load} 2420 800 0 0 0.2 0.2 {}
 T {holds the output
 stage off in pd} 2620 800 0 0 0.2 0.2 {}
-T {15 pF dominant pole, crossover
-well below the 8 MHz pole of
-the gate-heavy vbe_line} 2780 780 0 0 0.2 0.2 {}
+T {15 pF sets the dominant pole. RZ in
+series puts a zero near the 3 MHz pole
+of the gate-heavy vbe_line, which sits
+just above the crossover} 2780 870 0 0 0.2 0.2 {}
 T {output stage at the load current
 density, so ctrl sits at the diode
 voltage and the offset stays small} 2980 700 0 0 0.2 0.2 {}
@@ -209,9 +210,12 @@ N 2600 760 2600 790 {lab=VSS}
 N 2600 790 2600 1300 {lab=VSS}
 N 2540 760 2560 760 {lab=pd}
 C {devices/lab_pin.sym} 2540 760 0 0 {name=l19 lab=pd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 720 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=8}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2760 720 0 0 {name=RZ model=res_high_po_0p69 spiceprefix=X L=7}
+C {devices/lab_pin.sym} 2740 720 0 0 {name=lrz lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 820 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=8}
 N 2760 660 2760 690 {lab=ctrl}
-N 2760 750 2760 1300 {lab=VSS}
+N 2760 750 2760 790 {lab=zero}
+N 2760 850 2760 1300 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2940 660 0 0 {name=NC model=nfet_01v8_lvt spiceprefix=X L=2 W=8 mult=6}
 N 2960 660 2960 690 {lab=VSS}
 N 2960 690 2960 1300 {lab=VSS}
@@ -242,10 +246,13 @@ N 3200 530 3200 1300 {lab=VSS}
 N 3220 400 3220 500 {lab=VSS}
 N 3220 500 3220 1300 {lab=VSS}
 N 3200 450 3100 450 {lab=tap_r}
-N 3100 450 2480 450 {lab=tap_r}
-N 2480 450 2480 530 {lab=tap_r}
-N 2480 530 2440 530 {lab=tap_r}
-C {devices/lab_wire.sym} 3100 450 0 0 {name=l24 lab=tap_r}
+N 2560 450 2480 450 {lab=fb}
+N 2480 450 2480 530 {lab=fb}
+N 2480 530 2440 530 {lab=fb}
+C {devices/ipin.sym} 2560 450 0 1 {name=p11 lab=fb}
+C {devices/opin.sym} 3100 450 0 1 {name=p12 lab=tap_r}
+T {fb and tap_r are tied outside,
+so a bench can break the loop here} 2600 370 0 0 0.2 0.2 {}
 T {PTAT share, twice the main string} 3720 300 0 0 0.2 0.2 {}
 T {V_BE/R1 share, twice the main string} 4040 300 0 0 0.2 0.2 {}
 T {two units in parallel at each step,

@@ -102,7 +102,7 @@ module hygro_seq_recovery_tb;
 
     // An extra 60 ns pulse in the middle of a C_x phase
     wait (int_rst === 1'b0);
-    wait_edges(1 + 24 + 19);
+    wait_edges(1 + 2 + 24 + 19);
     #1100;
     damage("pulse");
     q = ~q;
@@ -113,7 +113,7 @@ module hygro_seq_recovery_tb;
     // A 10 ns pulse between CLK edges never reaches the sequencer. OUT shows it, so the period
     // script drops that cycle, but the sequencer keeps counting and the next cycle is whole.
     wait (int_rst === 1'b0);
-    wait_edges(1 + 24 + 5);
+    wait_edges(1 + 2 + 24 + 5);
     @(posedge clk);
     damage("unseen");
     #10 q = ~q;
@@ -140,7 +140,7 @@ module hygro_seq_recovery_tb;
     // A 550 ns pulse in the last phase of a cycle: it ends that phase early, and the phase it opens
     // is shorter than the CVC's job, so the cycle must be dropped although its labels are whole.
     wait (int_rst === 1'b0);
-    wait_edges(1 + 24 + 23);
+    wait_edges(1 + 2 + 24 + 23);
     #1100;
     damage("late");
     q = ~q;

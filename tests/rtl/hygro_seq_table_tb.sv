@@ -77,19 +77,24 @@ module hygro_seq_table_tb;
     check(cap_sel === 3'b000, "a capacitor selected during wake");
     wait (int_rst === 1'b0);
 
-    // Arming ramp ends with q falling
+    // Arming ramp ends with q falling, then two warm-up phases on C_x, labelled SEL 3
     #1500 q = 1'b0;
+    repeat (2) begin
+      #1000;
+      check(sel == 2'd3 && rdy === 1'b0, "warm-up phase labelled as a capacitor");
+      #1900 q = ~q;
+    end
 
     for (cycle = 0; cycle < 3; cycle++) begin
       for (phase = 0; phase < 24; phase++) begin
         up_ramp = (q == 1'b0);
 
-        // A host reading the label up to 400 ns after the edge still gets the interval it ended.
-        #400;
+        // A host reading the label up to 600 ns after the edge still gets the interval it ended.
+        #600;
         if (cycle > 0 || phase > 0)
           check(sel == (phase + 23) % 24 / 8 && ph == (phase + 23) % 8,
-                $sformatf("phase %0d: label changed within 400 ns of the edge", phase));
-        #600;
+                $sformatf("phase %0d: label changed within 600 ns of the edge", phase));
+        #400;
 
         co = (phase % 2 == 0) ? 0 : 1;
         expected_capacitor = 1 << (phase / 8);

@@ -113,13 +113,18 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | CLK | in | 20 MHz; may stop in pd |
 | RST_N, PD | in | asynchronous reset; power-down (high) |
 | OUT | out | comparator edge train, one edge a phase |
-| SEL[1:0], PH[2:0] | out | capacitor (0 off, 1 ref, 2 x) and phase (0 to 7) of the interval that the next OUT edge ends |
-| RDY, ERR | out | first valid cycle done since wake; watchdog fired (a phase over 20 us) |
+| SEL[1:0], PH[2:0] | out | capacitor (0 off, 1 ref, 2 x, 3 none) and phase (0 to 7) of the interval that the next OUT edge ends |
+| RDY, ERR | out | first whole cycle done since wake; watchdog fired (a phase over 20 us) |
 
-SEL and PH change 8 CLK cycles after the sequencer has synchronised an OUT edge, that is between
-450 and 550 ns after the edge, and then hold until the next edge. A host that takes them at an OUT
-edge (or up to 400 ns after it) reads the label of the interval that the edge ends. The first cycle
-after wake is discarded while the references settle, and RDY rises at the end of the second.
+SEL and PH change once the sequencer's CVC job for the new phase is over, 650 to 700 ns after an OUT
+edge, and then hold until the next edge. A host that takes them at an OUT edge (or up to 600 ns after
+it) reads the label of the interval that the edge ends. SEL reads 3 during wake, during the arming
+ramp and the two warm-up phases on C_x that start each run of cycles, and after a restart. The sequencer restarts the cycle in
+progress when a phase is shorter than its CVC job (a glitch or a chattering trip) or when q disagrees
+with the phase count (a lost or extra edge), and the watchdog restarts it after 20 us without an edge.
+A cycle is whole when its 24 intervals are labelled C_off 0 to 7, C_ref 0 to 7 and C_x 0 to 7 and the
+edge after it is labelled C_off 0, so a damaged cycle is never taken. The first cycle after wake is
+valid, and RDY rises at its end.
 
 ## Design
 
