@@ -10,6 +10,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIG := signoff/hygro.toml
 CORNER ?= tt
+# CORNER takes a corner's name or a process as the specification writes it (tt, ss, ff); a process
+# runs that process's corner of signoff/hygro.toml, with TEMP and VDD where they are given.
+CORNER_NAME := $(or $(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx0=$(RX) --at rx1=$(RX) --at rx2=$(RX)) \
           $(if $(CX),--at cx0=$(CX) --at cx1=$(CX) --at cx2=$(CX))
 
@@ -52,10 +55,10 @@ build/netlist/hygro_seq_gates.spice: build/synth/hygro_seq.json tools/gates_to_s
 
 # one bench at one corner: make sim CORNER=ss_hot VDD=1.62 TEMP=85 RX=500k CX=260p
 sim: build
-	signoff sim $(CONFIG) sim --corner $(CORNER) $(SIM_AT)
+	signoff sim $(CONFIG) sim --corner $(CORNER_NAME) $(SIM_AT)
 
 wake: build
-	signoff sim $(CONFIG) wake --corner $(CORNER) $(SIM_AT)
+	signoff sim $(CONFIG) wake --corner $(CORNER_NAME) $(SIM_AT)
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -51,7 +51,7 @@ Cq q VSS 10f
 save v(q) v(out) v(sum) v(xcmp.top) v(xcmp.bottom) i(Vsupply)
 
 * free-running phases
-tran 2n 10u
+tran 2n 14u
 meas tran qstart find v(q) at=0.9u
 meas tran edge1 when v(q)=0.9 cross=1 td=1u
 meas tran edge2 when v(q)=0.9 cross=2 td=1u

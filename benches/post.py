@@ -131,8 +131,8 @@ def figures(bench, data, vdd, arguments):
         low, high = (c.m for c in points(data, cycles, vdd, (0, 2), bench))
         return {"dm_pct": abs(high - low) * 100}
     if bench == "wake":
-        if len(cycles) < 4:
-            raise PeriodError(f"wake has {len(cycles)} cycles, it needs 4 or more")
+        if len(cycles) < 3:
+            raise PeriodError(f"wake has {len(cycles)} cycles, it needs 3 or more")
         last = [c.m for c in cycles[-3:]]
         return {"t_us": first_settled(cycles, arguments.release_us * 1e-6, 0.005) * 1e6,
                 "m_spread_pct": (max(last) - min(last)) * 100}

@@ -9,9 +9,9 @@ vrun clk_run 0 dc {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(done4) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
-stop when v(done4) > 0.9
-tran 2n 420u 0 4n
+save v(done3) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+stop when v(done3) > 0.9
+tran 2n 360u 0 4n
 wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
 .endc
 .end

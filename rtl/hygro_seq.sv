@@ -4,11 +4,11 @@
 // of C_off, C_ref and C_x make one 24-phase cycle. Each phase pumps the packet that the CVC sampled
 // during the phase before, while the CVC samples the next phase's packet on the other C_o, so the CVC
 // works one phase ahead. After reset the sequencer waits WAKE_CYCLES with the integrator in reset, then
-// starts at the first falling edge of q with two warm-up phases on C_x (labelled SEL = 3), so the
-// first cycle's C_off phases follow a C_x job exactly as every later cycle's do. A phase longer than
-// WATCHDOG_CYCLES sets ERR and restarts; a phase shorter than the CVC's job, or a q level that
-// disagrees with the phase count (a lost or extra edge), restarts without ERR. RDY rises once the
-// first cycle after wake is whole.
+// starts at the first falling edge of q with two warm-up phases on C_ref (labelled SEL = 3), so the
+// first cycle's C_off jobs follow a job of a running cycle rather than an idle CVC; the warm-up stays
+// off the sensor, so a shorted sensor pin cannot stop it. A phase longer than WATCHDOG_CYCLES sets ERR
+// and restarts; a phase shorter than the CVC's job, or a q level that disagrees with the phase count
+// (a lost or extra edge), restarts without ERR. RDY rises once the first cycle after wake is whole.
 
 `timescale 10ns / 10ns
 
@@ -109,6 +109,11 @@ module hygro_seq #(
     return (phase == 5'd23) ? 5'd0 : phase + 5'd1;
   endfunction
 
+  // The warm-up runs C_ref phases 6 and 7 and then goes to C_off, phase 0.
+  function automatic logic [4:0] warm_next(input logic [4:0] phase, input logic warming);
+    return (warming && phase == 5'd15) ? 5'd0 : next_phase(phase);
+  endfunction
+
   function automatic logic [2:0] capacitor_onehot(input logic [4:0] phase);
     return (phase < 5'd8) ? 3'b001 : (phase < 5'd16) ? 3'b010 : 3'b100;
   endfunction
@@ -164,7 +169,7 @@ module hygro_seq #(
           wake_count <= wake_count + 9'd1;
           if (wake_count == 9'(WAKE_CYCLES - 1)) begin
             state      <= ARM;
-            job_phase  <= 5'd22;
+            job_phase  <= 5'd14;
             job_active <= 1'b1;
             step       <= '0;
           end
@@ -174,10 +179,10 @@ module hygro_seq #(
         ARM: begin
           if (q_fall) begin
             state       <= RUN;
-            phase       <= 5'd22;
+            phase       <= 5'd14;
             warmup      <= 1'b1;
             pump_active <= 1'b1;
-            job_phase   <= 5'd23;
+            job_phase   <= 5'd15;
             job_active  <= 1'b1;
             step        <= '0;
           end
@@ -185,14 +190,14 @@ module hygro_seq #(
 
         RUN: begin
           if (q_edge) begin
-            phase      <= next_phase(phase);
-            job_phase  <= next_phase(job_phase);
+            phase      <= warm_next(phase, warmup);
+            job_phase  <= warm_next(job_phase, warmup);
             job_active <= 1'b1;
             step       <= '0;
-            if (phase == 5'd23) begin
-              cycle_done <= !warmup || cycle_done;
-              warmup     <= 1'b0;
-            end
+            if (phase == 5'd23)
+              cycle_done <= 1'b1;
+            if (warmup && phase == 5'd15)
+              warmup <= 1'b0;
           end
         end
 

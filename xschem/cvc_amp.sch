@@ -203,18 +203,19 @@ N 3400 40 3400 70 {lab=out}
 N 3400 130 3400 170 {lab=VSS}
 C {devices/lab_pin.sym} 3400 170 0 0 {name=lcl lab=VSS}
 T {5 pF: 60 degrees with the
-sensor open at ss_cold} 3420 90 0 0 0.2 0.2 {}
+sensor open at ss_cold} 3330 200 0 0 0.2 0.2 {}
 N 2240 -620 2600 -620 {lab=VDD}
 N 2600 -620 3140 -620 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 -520 0 0 {name=MI3 model=pfet_01v8 spiceprefix=X L=0.15 W=16 nf=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2580 -520 0 0 {name=MI3 model=pfet_01v8_hvt spiceprefix=X L=0.15 W=16 nf=4}
 N 2560 -520 2500 -520 {lab=idle}
 C {devices/lab_pin.sym} 2500 -520 0 0 {name=l28 lab=idle}
 N 2600 -620 2600 -550 {lab=VDD}
 N 2600 -550 2600 -520 {lab=VDD}
 N 2600 -490 2600 -390 {lab=rstn_stack}
 C {devices/lab_wire.sym} 2600 -480 3 0 {name=l34 lab=rstn_stack}
-T {NOR2 series pull-up} 2612 -485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 -360 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X L=0.15 W=16 nf=4}
+T {NOR2 series pull-up, hvt: off
+with the supply across it in pd} 2612 -485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2580 -360 0 0 {name=MI2 model=pfet_01v8_hvt spiceprefix=X L=0.15 W=16 nf=4}
 N 2560 -360 2500 -360 {lab=rst}
 C {devices/lab_pin.sym} 2500 -360 0 0 {name=l29 lab=rst}
 N 2600 -360 2710 -360 {lab=VDD}

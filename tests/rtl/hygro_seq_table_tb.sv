@@ -77,7 +77,7 @@ module hygro_seq_table_tb;
     check(cap_sel === 3'b000, "a capacitor selected during wake");
     wait (int_rst === 1'b0);
 
-    // Arming ramp ends with q falling, then two warm-up phases on C_x, labelled SEL 3
+    // Arming ramp ends with q falling, then two warm-up phases on C_ref, labelled SEL 3
     #1500 q = 1'b0;
     repeat (2) begin
       #1000;

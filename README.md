@@ -130,28 +130,29 @@ valid, and RDY rises at its end.
 
 | block | file | job |
 |---|---|---|
-| bias_bm | `xschem/bias_bm.cir` | beta multiplier with start-up and pd; 10 uA to each block |
-| vref | `xschem/vref.cir` | PTAT plus V_BE/R strings: V_cm and the drive taps, vcmi for the integrator, vsmp for sampling, vpark |
-| drv_buf | `xschem/drv_buf.cir` | class-AB buffer that regulates the selected D pin through its sense switch |
-| sw_cap | `xschem/sw_cap.cir` | force and sense switches on D and S, park through 20 kOhm, pd to VSS |
-| cvc_amp | `xschem/cvc_amp.cir` | folded cascode with lvt NMOS input and the C_f reset switch |
-| sc_pump | `xschem/sc_pump.cir` | C_o1, C_o2 with sample, pump and polarity switches |
-| int_ota | `xschem/int_ota.cir` | two-stage Miller integrator OTA |
-| iint | `xschem/iint.cir` | 0.7 uA source and sink steered by q |
-| cmp_hyst | `xschem/cmp_hyst.cir` | hysteresis comparator, +/-50 mV |
-| pd_ctl | `xschem/pd_ctl.cir` | always-on: park, logic header, sequencer reset, clock-loss timer |
-| out_gate | `xschem/out_gate.cir` | forces an output low in power-down |
+| bias_bm | `xschem/bias_bm.sch` | beta multiplier with start-up and pd; 10 uA to each block |
+| vref | `xschem/vref.sch` | PTAT plus V_BE/R strings: V_cm and the drive taps, vcmi for the integrator, vsmp for sampling, vpark |
+| drv_buf | `xschem/drv_buf.sch` | class-AB buffer that regulates the selected D pin through its sense switch; closes its own loop while no bank is on |
+| sw_cap | `xschem/sw_cap.sch` | force and sense switches on D and S, park through 20 kOhm, D-to-S short held while parked, pd to VSS |
+| cvc_amp | `xschem/cvc_amp.sch` | folded cascode with lvt NMOS input and the C_f reset switch, held in reset while no bank is on |
+| sc_pump | `xschem/sc_pump.sch` | C_o1, C_o2 with sample, pump and polarity switches |
+| int_ota | `xschem/int_ota.sch` | two-stage Miller integrator OTA |
+| iint | `xschem/iint.sch` | 0.7 uA source and sink steered by q |
+| cmp_hyst | `xschem/cmp_hyst.sch` | hysteresis comparator, +/-50 mV |
+| pd_ctl | `xschem/pd_ctl.sch` | always-on: park, logic header, sequencer reset, clock-loss timer |
+| out_gate | `xschem/out_gate.sch` | forces an output low in power-down |
 | cvc_core, hygro_afe, ulua_hygro | `spice/` | the levels above the leaf cells |
-| hygro_seq | `rtl/hygro_seq.sv` | 24-phase sequencer, wake, watchdog, synchronisers |
-| period script | `hygro/periods.py` | T_off, T_ref, T_x and M for each cycle of OUT |
+| hygro_seq | `rtl/hygro_seq.sv` | 24-phase sequencer, wake, warm-up, watchdog, restart on a lost or extra edge, synchronisers |
+| period script | `hygro/periods.py` | T_off, T_ref, T_x and M for each whole cycle of OUT |
 
-Each leaf cell is written as a SPICE subcircuit of kit devices (`xschem/CELL.cir`, the reason for each
-size beside the device), and `tools/sch_from_spice.py` draws the committed xschem schematic
-`xschem/CELL.sch` from it. The schematic is what gets netlisted and simulated. The names of the plan
-are kept, with two additions: `out_gate` (the output forcing of pd_ctl, as a cell of its own) and the
-`vsmp` output of vref (see `doc/notes/sampling-reference.md`). pd_ctl's clock-loss timer watches
-`clk_alive`, CLK divided by 16 in the sequencer, rather than CLK itself
-(`doc/notes/analog-clock-cost.md`).
+Each leaf cell is an xschem schematic drawn by hand, with the reason for each size beside its device;
+the sheet is the source, and `make netlist` netlists it with junction areas from the kit's symbols.
+The names of the plan are kept, with two additions: `out_gate` (the output forcing of pd_ctl, as a cell
+of its own) and the `vsmp` output of vref (see `doc/notes/sampling-reference.md`). vref brings its
+loop's feedback input out as `fb` and `tap_r`, joined one level up, so that a bench can break the loop.
+pd_ctl's clock-loss timer watches `clk_alive`, CLK divided by 16 in the sequencer, rather than CLK
+itself (`doc/notes/analog-clock-cost.md`, `doc/notes/clock-loss-timer.md`).
 
-The design review of the plan is in `doc/design_review.rst`, and each design failure met so far has a
-note in `doc/notes/`.
+The design review is in `doc/design_review.rst`, and each design failure met so far has a note in
+`doc/notes/`. `doc/crossings.md` has the block benches at the crossings of the supply and
+temperature ranges, run once outside CI.

@@ -1,0 +1,30 @@
+# Open-sensor loop margins against the settling residue
+
+With the sensor open, the CVC and the drive see only pin capacitance, and both loops cross over far
+higher than with 200 to 300 pF. At ss_cold the landed circuit had 57.1 degrees (CVC) and 55.8 degrees
+(drive) against 60. Every cure that lowers the crossover also slows the transfer of a packet, which
+is judged by the C-dependent charge missing at the sample instant (at most 0.05 % of span). The
+`xfer` bench now drives both signs (review R18), and the down drive was already at 0.067 % at
+ss_hot before any change here, so that row is missed whatever is done to the margins.
+
+Attempts, all schematic, margins at ss_cold from `pm_cvc` and `pm_drv`, residue at ss_hot from `xfer`:
+
+| change | open-sensor margin | residue, up / down |
+|---|---|---|
+| none | CVC 57.1, drive 55.8 | 0.045 / 0.068 % |
+| 4 pF more on the CVC output | CVC 60.9 | 0.064 / 0.091 % |
+| 6 pF more on the CVC output | CVC 62.6 | 0.075 / 0.106 % |
+| CVC cascode-bias diode XMB5 from W = 2 to 3 um | CVC 61.2 | output swing cut to 262 mV at 300 pF |
+| drive output capacitor 180 to 202 pF | drive 58.0 | |
+| drive output capacitor 180 to 223 pF | drive 59.8 | |
+| drive output capacitor 180 to 245 pF | drive 61.5 | 0.048 / 0.071 % |
+| C_f raised to 150 pF in the bench only (a diagnosis, not a design) | | 0.045 / 0.063 % |
+
+The last line shows that the down residue does not come from the CVC output's headroom near 1.1 V:
+with a third less swing it hardly moves. The review's other candidate is the drive's tail, near
+triode when vlo is selected; it is not mended yet.
+
+Chosen: 5 pF on the CVC output (62.4 degrees) and 245 pF on the drive output (61.5 degrees), because
+a loop that may ring with a broken sensor is worse than a packet that settles 0.03 % of span less.
+The MIM area of the drive capacitor grows by 0.03 mm2. The settling-residue row stays in
+`signoff/pending` with its figure.
