@@ -191,5 +191,8 @@ the first whole circuit converted, and from the per-cycle periods of its runs.
    * - R22
      - M of consecutive settled cycles at fixed conditions moved by up to 0.24 % of span.
      - serious
-     - See ``doc/notes/time-step.md`` for the cause found and what was changed.
-     - ``wake.m_spread_pct`` (at most 0.05 % of span) at every corner
+     - Not mended: the oscillator alone is resolved at the 4 ns step, and the spread follows the
+       CLK-timed job against the trip; the node that carries it is not found (``doc/notes/time-step.md``).
+       Two warm-up phases on C_ref make the first cycle after wake valid.
+     - ``wake.m_spread_pct`` (at most 0.05 % of span) at every corner, listed as missed in
+       ``signoff/pending``
