@@ -13,3 +13,8 @@ off while the block's pd (park for sw_cap, PD for the others) is high. sw_cap's 
 the drivers that hold the switches open stay on VDD, so the plates are still tied to VSS in pd.
 drv_buf's header is 3000 um wide because a 1000 um one dropped 3 mV and moved the settling residue
 by 2.4 %. The macro now draws 314 nA at ff_hot; most of the rest is cmp_hyst and iint.
+
+The idle logic added for parking (review R15) brought it back once: cvc_amp's new NOR2 of rst and
+idle had two standard PMOS of 16 um in series, and in pd the one whose gate sits at idle (high) was
+off with the supply across it. The pd run at ff_hot drew 555 nA. Those two PMOS are now hvt, and the
+same run gives 315 nA.
