@@ -132,7 +132,7 @@ module hygro_seq #(
   logic [4:0] job_phase;             // phase whose packet the CVC samples
   logic       pump_active;           // phase has a packet to pump (not the arming ramp)
   logic       cycle_done;            // a whole cycle since wake
-  logic       warmup;                // the two C_x phases ahead of the first cycle
+  logic       warmup;                // the two C_ref phases ahead of the first cycle
 
   logic watchdog_fired;
   assign watchdog_fired = (state != WAKE) && (phase_count == 9'(WATCHDOG_CYCLES - 1)) && !q_edge;
@@ -277,7 +277,7 @@ module hygro_seq #(
     end
 
   // SEL and PH change LABEL_DELAY cycles after the synchronised edge, so a host that samples them at
-  // an OUT edge always reads the label of the interval which that edge ends. Wake, the arming ramp and
+  // an OUT edge always reads the label of the interval which that edge ends. Wake, arming, warm-up and
   // a restart carry SEL_NONE, so a cycle counts only when the edge after it is labelled C_off, phase 0.
   logic [3:0] label_count;
 
