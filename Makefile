@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -16,11 +17,12 @@ CORNER_NAME := $(or $(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNE
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(RX),--at rx0=$(RX) --at rx1=$(RX) --at rx2=$(RX)) \
           $(if $(CX),--at cx0=$(CX) --at cx1=$(CX) --at cx2=$(CX))
 
-.PHONY: all netlist rtl synth build sim wake test clean
+.SECONDEXPANSION:
+.PHONY: all netlist rtl synth layout pex build sim wake extract test clean
 
 all: build
 
-build: netlist rtl synth
+build: netlist rtl synth pex
 
 netlist: $(NETLISTS)
 
@@ -53,6 +55,33 @@ build/netlist/hygro_seq_gates.spice: build/synth/hygro_seq.json tools/gates_to_s
 	@mkdir -p build/netlist
 	$(PYTHON) tools/gates_to_spice.py $< hygro_seq $(HD_SPICE) $@
 
+# the drawn core: each cell's script writes its .mag and its generated devices into a folder of its own
+DRAWN := drv_buf sw_cap cvc_amp
+layout: build/layout/cvc_core/cvc_core.mag
+
+build/layout/%.mag: layout/$$(notdir $$*).tcl layout/lib.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/layout/$(notdir $*).tcl > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@test -f $@ || { echo "layout/$(notdir $*).tcl wrote no $@"; tail -20 $(dir $@)run.log; exit 1; }
+
+build/layout/cvc_core/cvc_core.mag: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).mag)
+
+# Extracted netlists for simulation. Magic gives each finger a device of its own, about 4,500 for
+# the core, which would make every whole-circuit run many times slower than the schematic, so the
+# fingers of signoff's flat extraction are merged into m= as the schematic writes them; signoff
+# checks the result against the schematic and against its own extraction's capacitance.
+pex: $(foreach cell,$(DRAWN) cvc_core,build/pex/$(cell).spice)
+
+build/pex/%.spice: build/layout/$$*/$$*.mag layout/pex.toml layout/merge.py $(NETLISTS)
+	@mkdir -p build/pex
+	signoff extract layout/pex.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# layout, DRC, LVS and one extracted run at tt
+extract: build
+	signoff run signoff/cvc_core.toml --only drc,lvs,pex
+	signoff sim signoff/cvc_core.toml pm_cvc --corner tt
+
 # one bench at one corner: make sim CORNER=ss_hot VDD=1.62 TEMP=85 RX=500k CX=260p
 sim: build
 	signoff sim $(CONFIG) sim --corner $(CORNER_NAME) $(SIM_AT)
@@ -62,7 +91,9 @@ wake: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	@start=$$(date +%s); status=0; \
+	  signoff run signoff/cvc_core.toml || status=$$?; \
+	  signoff run $(CONFIG) || status=$$?; \
 	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -86,6 +86,7 @@ acount1 one clk_cycle NULL reset_count count1 nc1 step_flop
 acount2 count1 clk_cycle NULL reset_count count2 nc2 step_flop
 acount3 count2 clk_cycle NULL reset_count count3 nc3 step_flop
 acount4 count3 clk_cycle NULL reset_count count4 nc4 step_flop
+acount5 count4 clk_cycle NULL reset_count count5 nc5 step_flop
 .model step_flop d_dff(clk_delay=1e-9 reset_delay=1e-9)
 acycle sel1_d clk_cycle inverter
 areset rst_n_d reset_count inverter
@@ -100,13 +101,11 @@ asteps [step0_d step1_d count3] [step0 step1 step2] to_bench
 
 * A deck stops its run with 'stop when v(doneN) > 0.9' once it holds what it needs: doneN rises as
 * phase 1 of the cycle after the N-th whole one is labelled, so the edge that closes that cycle's
-* first phase, which the period script needs, is in the run. done_ref rises when the first C_ref run
-* after the first cycle start is over.
+* first phase, which the period script needs, is in the run.
 adone1 [count2 ph0_d] done1_d and_gate
 adone3 [count4 ph0_d] done3_d and_gate
-adoneref [count1 sel1_d ~sel0_d] done_ref_d and3_gate
 .model and3_gate d_and(rise_delay=1e-10 fall_delay=1e-10)
-adones [done1_d done3_d done_ref_d] [done1 done3 done_ref] to_bench
+adones [done1_d done3_d] [done1 done3] to_bench
 
 * the macro and its sensor
 xafe vdd_afe 0 PD clk_alive DOFF SOFF DREF SREF DX SX

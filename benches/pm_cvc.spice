@@ -48,7 +48,9 @@ Cs3 S3 0 5p
 * amplifier, feedback capacitor and sampling load
 xcvc VDD 0 ibc vcm fwd out sF rst idle cvc_amp
 Xfeedback out sF sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
-Rdc out sF 1G
+* DC path across C_f: 10 MOhm holds the loop's level against the nA that the drawn switches'
+* junctions leak into the sense node, and sits at 160 Hz, far below the sweep
+Rdc out sF 10Meg
 Cload out 0 4p
 .ends
 

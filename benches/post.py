@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the full-circuit benches, from the OUT edge train that the deck wrote."""
 import argparse
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -86,25 +87,53 @@ def clock_stop_figures(data, vdd):
             "run_after_stop_us": (times[-1] - stop) * 1e6}
 
 
-def shorted_pin_figures(data, vdd):
-    """C_ref's period over C_off's, ERR and the references, with one sensor pin shorted.
+def marks_of_samples(data, vdd, prefix):
+    """For each sample, the index of the bench's marker signal (prefix0, prefix1, ...) that is high, else None."""
+    names = sorted(name for name in data if name.startswith(prefix) and name[len(prefix):].isdigit())
+    if not names:
+        raise PeriodError(f"the waveforms have no {prefix} signals")
+    marks = []
+    for k in range(len(data["time"])):
+        high = [int(name[len(prefix):]) for name in names if data[name][k] > vdd / 2]
+        marks.append(high[0] if len(high) == 1 else None)
+    return marks
 
-    The sensor's phases are broken by the short and can shift the phase count, so the first whole C_off
-    run and the first whole C_ref run after it are taken, wherever they fall."""
+
+def shorted_pin_figures(data, vdd):
+    """T_ref / T_off of a good sensor (mark 0) against SX shorted (mark 1) and DX shorted (mark 2).
+
+    Each short is thrown a cycle ahead of the one that is marked; ERR and the references are
+    watched for as long as the short is on. The sensor's own phases are broken
+    by a short and restart the cycle, so under each mark the first whole C_off run and the first
+    whole C_ref run after it are taken, wherever they fall. A mark changes just after the edge that
+    starts a cycle, so a run's mark is read 1 us into it."""
     times = data["time"]
+    marks = marks_of_samples(data, vdd, "mark")
+
+    def mark_at(time):
+        return marks[min(bisect.bisect_left(times, time), len(times) - 1)]
+
     edges = crossings(times, data["out"], vdd / 2)
     runs = capacitor_runs(edges, labels_at(times, data, edges, vdd / 2))
-    offs = [run for run in runs if run[0] == 0]
-    if not offs:
-        raise PeriodError("no whole C_off run")
-    start, t_off = offs[0][1], offs[0][2]
-    refs = [run for run in runs if run[0] == 1 and run[1] > start]
-    if not refs:
-        raise PeriodError("no whole C_ref run after the first C_off run")
-    awake = [k for k, t in enumerate(times) if t >= start]
-    return {"t_ref_over_off": refs[0][2] / t_off, "err": float(data["err"][-1] > vdd / 2),
-            "vcm_min_v": min(data["xafe.vcm"][k] for k in awake),
-            "vcmi_min_v": min(data["xafe.vcmi"][k] for k in awake)}
+    ratios = []
+    for mark in (0, 1, 2):
+        inside = [run for run in runs if mark_at(run[1] + 1e-6) == mark and mark_at(run[1] + run[2]) == mark]
+        offs = [run for run in inside if run[0] == 0]
+        if not offs:
+            raise PeriodError(f"mark {mark} has no whole C_off run")
+        refs = [run for run in inside if run[0] == 1 and run[1] > offs[0][1]]
+        if not refs:
+            raise PeriodError(f"mark {mark} has no whole C_ref run after its first C_off run")
+        print(f"mark {mark}: T_off {offs[0][2] * 1e6:.4f} us, T_ref {refs[0][2] * 1e6:.4f} us")
+        ratios.append(refs[0][2] / offs[0][2])
+    figures = {"t_ref_over_off": ratios[0]}
+    for mark, pin in ((1, "sx"), (2, "dx")):
+        held = [k for k, level in enumerate(data[f"short_{pin}"]) if level > vdd / 2]
+        figures[f"{pin}_shift_pct"] = abs(ratios[mark] / ratios[0] - 1) * 100
+        figures[f"{pin}_err"] = float(max(data["err"][k] for k in held) > vdd / 2)
+        figures[f"{pin}_vcm_min_v"] = min(data["xafe.vcm"][k] for k in held)
+        figures[f"{pin}_vcmi_min_v"] = min(data["xafe.vcmi"][k] for k in held)
+    return figures
 
 
 def figures(bench, data, vdd, arguments):

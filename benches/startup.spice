@@ -7,7 +7,7 @@ lsupply supply_l VDD 10n
 vpd pd_source 0 pwl(0 0 1450u 0 1450.002u {vdd} 1600u {vdd} 1600.002u 0)
 rpd pd_source pd 100
 
-x1 VDD 0 pd ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
+x1 VDD 0 pd ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref ib_smp bias_bm
 vsense_vref ib_vref vref_in 0
 x2 VDD 0 pd vref_in vcm vhi vlo vcmi vsmp vpark vref_fb vref_fb vref
 
@@ -22,6 +22,8 @@ vsense_cmp ib_cmp load_cmp 0
 xload_cmp load_cmp load_cmp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsense_int ib_int load_int 0
 xload_int load_int load_int 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsense_smp ib_smp load_smp 0
+xload_smp load_smp load_smp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tap loads
 cload_vcm vcm 0 1p
@@ -47,7 +49,9 @@ meas tran ota_fast_settled avg i(vsense_ota) from=150u to=190u
 meas tran cmp_fast find i(vsense_cmp) at=31u
 meas tran cmp_fast_settled avg i(vsense_cmp) from=150u to=190u
 meas tran int_fast find i(vsense_int) at=31u
+meas tran smp_fast find i(vsense_smp) at=31u
 meas tran int_fast_settled avg i(vsense_int) from=150u to=190u
+meas tran smp_fast_settled avg i(vsense_smp) from=150u to=190u
 meas tran vref_fast find i(vsense_vref) at=31u
 meas tran vref_fast_settled avg i(vsense_vref) from=150u to=190u
 meas tran cvc_slow find i(vsense_cvc) at=1320u
@@ -59,7 +63,9 @@ meas tran ota_slow_settled avg i(vsense_ota) from=1400u to=1440u
 meas tran cmp_slow find i(vsense_cmp) at=1320u
 meas tran cmp_slow_settled avg i(vsense_cmp) from=1400u to=1440u
 meas tran int_slow find i(vsense_int) at=1320u
+meas tran smp_slow find i(vsense_smp) at=1320u
 meas tran int_slow_settled avg i(vsense_int) from=1400u to=1440u
+meas tran smp_slow_settled avg i(vsense_smp) from=1400u to=1440u
 meas tran vref_slow find i(vsense_vref) at=1320u
 meas tran vref_slow_settled avg i(vsense_vref) from=1400u to=1440u
 meas tran cvc_wake find i(vsense_cvc) at=1620u
@@ -71,7 +77,9 @@ meas tran ota_wake_settled avg i(vsense_ota) from=1700u to=1740u
 meas tran cmp_wake find i(vsense_cmp) at=1620u
 meas tran cmp_wake_settled avg i(vsense_cmp) from=1700u to=1740u
 meas tran int_wake find i(vsense_int) at=1620u
+meas tran smp_wake find i(vsense_smp) at=1620u
 meas tran int_wake_settled avg i(vsense_int) from=1700u to=1740u
+meas tran smp_wake_settled avg i(vsense_smp) from=1700u to=1740u
 meas tran vref_wake find i(vsense_vref) at=1620u
 meas tran vref_wake_settled avg i(vsense_vref) from=1700u to=1740u
 
@@ -107,6 +115,13 @@ if abs(ratio - 1) > abs(worst - 1)
 end
 let ratio = int_fast / int_fast_settled
 if abs(int_fast_settled) < 1e-6
+  let ratio = 0
+end
+if abs(ratio - 1) > abs(worst - 1)
+  let worst = ratio
+end
+let ratio = smp_fast / smp_fast_settled
+if abs(smp_fast_settled) < 1e-6
   let ratio = 0
 end
 if abs(ratio - 1) > abs(worst - 1)
@@ -154,6 +169,13 @@ end
 if abs(ratio - 1) > abs(worst - 1)
   let worst = ratio
 end
+let ratio = smp_slow / smp_slow_settled
+if abs(smp_slow_settled) < 1e-6
+  let ratio = 0
+end
+if abs(ratio - 1) > abs(worst - 1)
+  let worst = ratio
+end
 let ratio = vref_slow / vref_slow_settled
 if abs(vref_slow_settled) < 1e-6
   let ratio = 0
@@ -191,6 +213,13 @@ if abs(ratio - 1) > abs(worst - 1)
 end
 let ratio = int_wake / int_wake_settled
 if abs(int_wake_settled) < 1e-6
+  let ratio = 0
+end
+if abs(ratio - 1) > abs(worst - 1)
+  let worst = ratio
+end
+let ratio = smp_wake / smp_wake_settled
+if abs(smp_wake_settled) < 1e-6
   let ratio = 0
 end
 if abs(ratio - 1) > abs(worst - 1)

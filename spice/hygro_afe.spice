@@ -5,7 +5,7 @@
 + q hdr_off seq_rst_n OUT SEL1 SEL0 PH2 PH1 PH0 RDY ERR
 
 * bias, references, power-down
-xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref bias_bm
+xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref ib_smp bias_bm
 xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp vpark vref_fb vref_fb vref
 xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
@@ -13,6 +13,13 @@ xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 xcore VDD VSS ib_drv ib_cvc vcm vhi vlo vpark up dn sel_off sel_ref sel_x park
 + DOFF SOFF DREF SREF DX SX cvc_rst vo sF PD cvc_core
 xcf sF vo sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6 m=10
+* estimated wire loads of the sensor pins' routes to the pads, 300 um each (not drawn)
+cwdoff DOFF VSS 0.06p
+cwsoff SOFF VSS 0.06p
+cwdref DREF VSS 0.06p
+cwsref SREF VSS 0.06p
+cwdx DX VSS 0.06p
+cwsx SX VSS 0.06p
 
 * sampled packets, integrator and comparator
 xpump VDD VSS vo vcmi vsmp sum sample1 sample2 pump1 pump2 pump_pol PD sc_pump

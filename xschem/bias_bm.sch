@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-L 2 -80 -300 3780 -300 {}
-L 2 -80 860 3780 860 {}
+L 2 -80 -300 4060 -300 {}
+L 2 -80 860 4060 860 {}
 L 2 -80 -300 -80 860 {}
-L 2 3780 -300 3780 860 {}
-T {Beta multiplier bias: cascoded core, start-up, power-down, six 10 uA outputs} 40 -240 0 0 0.4 0.4 {}
+L 2 4060 -300 4060 860 {}
+T {Beta multiplier bias: cascoded core, start-up, power-down, seven 10 uA outputs} 40 -240 0 0 0.4 0.4 {}
 T {pd inverter} 140 -80 0 0 0.3 0.3 {}
 T {start-up} 400 -80 0 0 0.3 0.3 {}
 T {supply switch, pd clamps} 800 -80 0 0 0.3 0.3 {}
@@ -52,6 +52,8 @@ T {10 uA out} 2840 240 0 0 0.2 0.2 {}
 T {10 uA out} 3120 240 0 0 0.2 0.2 {}
 T {10 uA out, L=4 for
 output resistance} 3400 240 0 0 0.2 0.2 {}
+T {10 uA out, sampling
+reference buffer} 3680 240 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 780 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 380 0 0 {name=p3 lab=pd}
@@ -61,6 +63,7 @@ C {devices/opin.sym} 3600 420 0 0 {name=p6 lab=ib_ota}
 C {devices/opin.sym} 3600 480 0 0 {name=p7 lab=ib_cmp}
 C {devices/opin.sym} 3600 540 0 0 {name=p8 lab=ib_int}
 C {devices/opin.sym} 3600 600 0 0 {name=p9 lab=ib_vref}
+C {devices/opin.sym} 3880 660 0 0 {name=p10 lab=ib_smp}
 N 40 0 900 0 {lab=VDD}
 N 900 120 3380 120 {lab=vdd_bias}
 C {devices/lab_wire.sym} 1200 120 0 0 {name=l1 lab=vdd_bias}
@@ -230,3 +233,12 @@ N 3380 200 3470 200 {lab=VDD}
 C {devices/lab_pin.sym} 3470 200 0 1 {name=l31 lab=VDD}
 N 3380 230 3380 300 {lab=ib_cvc}
 N 3380 300 3600 300 {lab=ib_cvc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 200 0 0 {name=MO7 model=pfet_01v8_lvt spiceprefix=X L=4 W=20 mult=2}
+N 3600 200 3620 200 {lab=vp}
+C {devices/lab_pin.sym} 3600 200 0 0 {name=l40 lab=vp}
+N 3380 120 3660 120 {lab=vdd_bias}
+N 3660 120 3660 170 {lab=vdd_bias}
+N 3660 200 3750 200 {lab=VDD}
+C {devices/lab_pin.sym} 3750 200 0 1 {name=l41 lab=VDD}
+N 3660 230 3660 660 {lab=ib_smp}
+N 3660 660 3880 660 {lab=ib_smp}

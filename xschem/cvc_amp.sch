@@ -24,11 +24,6 @@ N 0 -620 2240 -620 {lab=VDD}
 N 0 420 2240 420 {lab=VSS}
 
 N 0 -200 80 -200 {lab=inn}
-C {devices/capa.sym} 80 -170 0 0 {name=Cw1 value=1p}
-N 80 -140 80 -110 {lab=VSS}
-C {devices/lab_pin.sym} 80 -110 0 1 {name=l1 lab=VSS}
-T {wire load,
-CVC input} 130 -140 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 220 320 0 1 {name=MB1 model=nfet_01v8 spiceprefix=X L=0.5 W=5 nf=1}
 N 0 260 200 260 {lab=ibn}
@@ -198,12 +193,14 @@ T {matched to MN1} 2252 360 0 0 0.2 0.2 {}
 
 N 2240 40 3020 40 {lab=out}
 N 3020 40 3480 40 {lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CL model=cap_mim_m3_1 spiceprefix=X W=50 L=50 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 100 0 0 {name=CL model=cap_mim_m3_1 spiceprefix=X W=25 L=25 MF=4}
 N 3400 40 3400 70 {lab=out}
 N 3400 130 3400 170 {lab=VSS}
 C {devices/lab_pin.sym} 3400 170 0 0 {name=lcl lab=VSS}
 T {5 pF: 60 degrees with the
-sensor open at ss_cold} 3330 200 0 0 0.2 0.2 {}
+sensor open at ss_cold;
+four 25 um units, the kit
+draws 30 um a side at most} 3330 200 0 0 0.2 0.2 {}
 N 2240 -620 2600 -620 {lab=VDD}
 N 2600 -620 3140 -620 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2580 -520 0 0 {name=MI3 model=pfet_01v8_hvt spiceprefix=X L=0.15 W=16 nf=4}

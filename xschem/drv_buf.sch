@@ -287,12 +287,6 @@ C {devices/lab_wire.sym} 2230 -250 0 0 {name=l35 lab=VSS}
 N 2420 -250 2480 -250 {lab=dS}
 N 2480 -250 2540 -250 {lab=dS}
 C {devices/lab_pin.sym} 2540 -250 0 1 {name=l36 lab=dS}
-C {devices/capa.sym} 2480 -190 0 0 {name=Cw2 value=0.06p}
-N 2480 -250 2480 -220 {lab=dS}
-N 2480 -160 2480 -130 {lab=VSS}
-C {devices/lab_pin.sym} 2480 -130 0 1 {name=l37 lab=VSS}
-T {wire load,
-sense bus 300 um} 2495 -100 0 0 0.2 0.2 {}
 N 2020 -220 2020 -160 {lab=tail}
 N 2020 -160 2200 -160 {lab=tail}
 N 2200 -160 2380 -160 {lab=tail}
@@ -375,11 +369,6 @@ T {245 pF holds the crossover
 below the gate poles when
 the sensor floats (60 degrees
 at ss_cold needs this much)} 3372 545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3560 500 0 0 {name=Cw1 value=0.06p}
-N 3560 420 3560 470 {lab=dF}
-N 3560 530 3560 700 {lab=VSS}
-T {wire load, force
-bus 300 um} 3572 545 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 200 0 0 {name=MR model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
 N 3220 200 3180 200 {lab=idle}

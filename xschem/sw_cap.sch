@@ -200,18 +200,6 @@ N 3200 -170 3200 -140 {lab=VSS}
 C {devices/lab_pin.sym} 3200 -140 0 1 {name=l30 lab=VSS}
 T {only discharges the sensor} 3212 -125 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 3550 -640 0 0 {name=Cw1 value=0.06p}
-N 3550 -700 3550 -670 {lab=D}
-N 3550 -610 3550 -580 {lab=VSS}
-C {devices/lab_pin.sym} 3550 -580 0 1 {name=l31 lab=VSS}
-T {wire load, 300 um
-to the pad} 3610 -662 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3550 -240 0 0 {name=Cw2 value=0.06p}
-N 3550 -300 3550 -270 {lab=S}
-N 3550 -210 3550 -180 {lab=VSS}
-C {devices/lab_pin.sym} 3550 -180 0 1 {name=l32 lab=VSS}
-T {wire load, 300 um
-to the pad} 3610 -262 0 0 0.2 0.2 {}
 
 N 0 200 200 200 {lab=VDD}
 N 200 200 780 200 {lab=VDD}

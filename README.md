@@ -129,7 +129,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 SEL and PH change once the sequencer's CVC job for the new phase is over, 650 to 700 ns after an OUT
 edge, and then hold until the next edge. A host that takes them at an OUT edge (or up to 600 ns after
 it) reads the label of the interval that the edge ends. SEL reads 3 during wake, during the arming
-ramp and the two warm-up phases on C_x that start each run of cycles, and after a restart. The sequencer restarts the cycle in
+ramp and the two warm-up phases on C_ref that start each run of cycles, and after a restart. The sequencer restarts the cycle in
 progress when a phase is shorter than its CVC job (a glitch or a chattering trip) or when q disagrees
 with the phase count (a lost or extra edge), and the watchdog restarts it after 20 us without an edge.
 A cycle is whole when its 24 intervals are labelled C_off 0 to 7, C_ref 0 to 7 and C_x 0 to 7 and the
