@@ -29,7 +29,8 @@ Rirst high int_rst 100
 
 * bias and reference, loop broken between R1's tap and the amplifier input
 xbias VDD 0 PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref ib_smp bias_bm
-xref VDD 0 PD ib_vref vcm vhi vlo vcmi vsmp vpark fb tap_r vref
+xref VDD 0 PD ib_vref vcm vhi vlo vcmi vsmp_tap vpark fb tap_r vref
+xsmp VDD 0 ib_smp vsmp_tap vsmp vsmp smp_buf
 Vinj fb tap_r dc 0 ac 1
 Iinj 0 fb dc 0 ac 0
 

@@ -192,8 +192,10 @@ the first whole circuit converted, and from the per-cycle periods of its runs.
    * - R22
      - M of consecutive settled cycles at fixed conditions moved by up to 0.24 % of span.
      - serious
-     - Not mended: the oscillator alone is resolved at the 4 ns step, and the spread follows the
-       CLK-timed job against the trip; the node that carries it is not found (``doc/notes/time-step.md``).
-       Two warm-up phases on C_ref make the first cycle after wake valid.
-     - ``wake.m_spread_pct`` (at most 0.05 % of span) at every corner, listed as missed in
-       ``signoff/pending``
+     - The carrier is the sampling reference vsmp: each sample dips it, and what is left at the end
+       of the window depends on the time step and on where the job falls. An ideal buffer on vsmp
+       brought the spread to 0.03 % at tt; smp_buf, a five-transistor OTA follower, now drives it,
+       and sc_pump's sample switches are three times wider. Two warm-up phases on C_ref make the
+       first cycle after wake valid (``doc/notes/time-step.md``).
+     - ``wake.m_spread_pct`` (at most 0.05 % of span) at every corner, and ``pm_smp.pm_deg`` for
+       the buffer's loop; the ss corners still miss the spread and are listed in ``signoff/pending``

@@ -1,9 +1,9 @@
-# Writes doc/cvc_core.png, the drawn core, from the GDS that signoff writes of it
+# Writes doc/cvc_core.png, the drawn core, from the GDS that `make extract` has signoff write of it
 import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/work_core/cells/cvc_core/layout.gds"
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/cvc_core/cells/cvc_core/layout.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/cvc_core.png"
 width = 1200
 

@@ -6,7 +6,8 @@
 
 * bias, references, power-down
 xbias VDD VSS PD ib_cvc ib_drv ib_ota ib_cmp ib_int ib_vref ib_smp bias_bm
-xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp vpark vref_fb vref_fb vref
+xref  VDD VSS PD ib_vref vcm vhi vlo vcmi vsmp_tap vpark vref_fb vref_fb vref
+xsmp  VDD VSS ib_smp vsmp_tap vsmp vsmp smp_buf
 xpd   VDD VSS PD clk_alive park hdr_off seq_rst_n pd_ctl
 
 * charge path

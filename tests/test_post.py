@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-from post import cycle_step, first_settled, points, worst_deviation_pct  # noqa: E402
+from post import cycle_step, first_settled, marks_of_samples, points, worst_deviation_pct  # noqa: E402
 
 from hygro.periods import Cycle, PeriodError  # noqa: E402
 
@@ -81,3 +81,12 @@ def test_a_step_change_inside_the_sensor_phases_voids_the_cycle():
 def test_waveforms_without_steps_fail():
     with pytest.raises(PeriodError, match="no step signals"):
         cycle_step({"time": [0.0, 1.0]}, cycle(100, 0.5), 1.8)
+
+
+def test_marks_take_the_one_signal_that_is_high():
+    data = {"time": [0.0, 1.0, 2.0], "mark0": [1.8, 0.0, 0.0], "mark1": [0.0, 1.8, 1.8],
+            "mark2": [0.0, 0.0, 1.8]}
+    # two marks high at once is no mark at all
+    assert marks_of_samples(data, 1.8, "mark") == [0, 1, None]
+    with pytest.raises(PeriodError):
+        marks_of_samples({"time": [0.0]}, 1.8, "mark")

@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} -300 80 0 1 {name=l1 lab=VSS}
 T {wire load, 200 um
 from the CVC output} -280 90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -70 0 0 {name=M23 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -70 2 0 {name=M24 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -70 0 0 {name=M23 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=6 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -70 2 0 {name=M24 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=12 nf=1}
 N 20 -100 230 -100 {lab=plate1a}
 N 230 -100 440 -100 {lab=plate1a}
 N 230 -100 230 -130 {lab=plate1a}
@@ -47,9 +47,9 @@ N 20 -70 60 -70 {lab=VSS}
 C {devices/lab_pin.sym} 60 -70 0 1 {name=l4 lab=VSS}
 N 440 -70 400 -70 {lab=VDD}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l5 lab=VDD}
-T {plate A to vo, 4 pF settles in
-a few ns, PMOS half for the
-top of the vo range} 120 -88 0 0 0.2 0.2 {}
+T {plate A to vo, PMOS half for the
+top of the vo range; 3x wide so 4 pF
+settles within the window at ss} 120 -88 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -70 0 0 {name=M29 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=0.5 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1210 -70 2 0 {name=M30 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=1 nf=1}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 2020 -190 0 0 {name=l23 lab=VDD}
 T {plate B to vcmi while
 pumping with pol=0} 1740 -202 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 -190 2 1 {name=M25 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 -190 0 1 {name=M26 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 -190 2 1 {name=M25 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=6 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 -190 0 1 {name=M26 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=12 nf=1}
 N 2390 -160 2600 -160 {lab=plate1b}
 N 2600 -160 2810 -160 {lab=plate1b}
 N 2600 -160 2600 -130 {lab=plate1b}
@@ -155,7 +155,8 @@ C {devices/lab_pin.sym} 2430 -190 0 1 {name=l26 lab=VSS}
 N 2810 -190 2770 -190 {lab=VDD}
 C {devices/lab_pin.sym} 2770 -190 0 0 {name=l27 lab=VDD}
 T {plate B to the sampling
-reference, PMOS half} 2490 -202 0 0 0.2 0.2 {}
+reference, PMOS half, 3x wide
+like plate A's} 2490 -202 0 0 0.2 0.2 {}
 
 N 980 0 1850 0 {lab=sum}
 N 1850 0 2800 0 {lab=sum}
@@ -173,8 +174,8 @@ N -450 250 605 250 {lab=vcmi}
 N 605 250 1850 250 {lab=vcmi}
 C {devices/lab_pin.sym} -450 250 0 0 {name=l30 lab=vcmi}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 70 2 1 {name=M53 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 70 0 1 {name=M54 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 70 2 1 {name=M53 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=6 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 70 0 1 {name=M54 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=12 nf=1}
 N 20 100 230 100 {lab=plate2a}
 N 230 100 440 100 {lab=plate2a}
 N 230 100 230 130 {lab=plate2a}
@@ -189,9 +190,9 @@ N 20 70 60 70 {lab=VSS}
 C {devices/lab_pin.sym} 60 70 0 1 {name=l33 lab=VSS}
 N 440 70 400 70 {lab=VDD}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l34 lab=VDD}
-T {plate A to vo, 4 pF settles in
-a few ns, PMOS half for the
-top of the vo range} 120 52 0 0 0.2 0.2 {}
+T {plate A to vo, PMOS half for the
+top of the vo range; 3x wide so 4 pF
+settles within the window at ss} 120 52 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 70 2 1 {name=M59 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=0.5 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1210 70 0 1 {name=M60 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=1 nf=1}
@@ -280,8 +281,8 @@ C {devices/lab_pin.sym} 2020 190 0 0 {name=l52 lab=VDD}
 T {plate B to vcmi while
 pumping with pol=0} 1740 178 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 190 0 0 {name=M55 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=2 nf=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 190 2 0 {name=M56 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=4 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2370 190 0 0 {name=M55 model=nfet_01v8_lvt spiceprefix=X L=0.15 W=6 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 190 2 0 {name=M56 model=pfet_01v8_lvt spiceprefix=X L=0.35 W=12 nf=1}
 N 2390 160 2600 160 {lab=plate2b}
 N 2600 160 2810 160 {lab=plate2b}
 N 2600 160 2600 130 {lab=plate2b}
@@ -297,7 +298,8 @@ C {devices/lab_pin.sym} 2430 190 0 1 {name=l55 lab=VSS}
 N 2810 190 2770 190 {lab=VDD}
 C {devices/lab_pin.sym} 2770 190 0 0 {name=l56 lab=VDD}
 T {plate B to the sampling
-reference, PMOS half} 2490 178 0 0 0.2 0.2 {}
+reference, PMOS half, 3x wide
+like plate A's} 2490 178 0 0 0.2 0.2 {}
 
 T {gated rail and polarity inverter} -450 460 0 0 0.3 0.3 {}
 T {Plate B leaves vsmp before plate A leaves vo, so the charge of the opening

@@ -97,7 +97,8 @@ eight runs side by side.
 make sim                      # T_off, T_ref, T_x and M at typical (250 pF, R_x open)
 make sim CORNER=ss TEMP=85 VDD=1.62 RX=500k   # CORNER: tt, ss, ff or a corner's name
 make wake                     # pd release to the first M within 0.5 % of span of settled
-make test                     # pytest, then the whole signoff run
+make extract                  # the core's layout, DRC, LVS and one extracted run at tt
+make test                     # pytest, then the whole signoff run of both configurations
 ```
 
 `make` alone netlists the schematics with xschem, compiles the sequencer for d_cosim and synthesises
@@ -109,8 +110,9 @@ ss, 85 C, 1.62 V and 500 kOhm printed M = 0.50486 (T_off 22.293 us, T_ref 25.885
 outside the function row, which is judged with R_x open. `.ci/run` does
 the same from a fresh clone and prints `signoff/pending` and the wall time of the signoff run.
 
-Tools: ngspice 45 with d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang, xschem 3.4.7, the
-sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command.
+Tools: ngspice 45 with d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang, xschem 3.4.7,
+Magic with the sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's
+sign-off command.
 The last line of `signoff run signoff/hygro.toml` is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -141,7 +143,8 @@ valid, and RDY rises at its end.
 | block | file | job |
 |---|---|---|
 | bias_bm | `xschem/bias_bm.sch` | beta multiplier with start-up and pd; 10 uA to each block |
-| vref | `xschem/vref.sch` | PTAT plus V_BE/R strings: V_cm and the drive taps, vcmi for the integrator, vsmp for sampling, vpark |
+| vref | `xschem/vref.sch` | PTAT plus V_BE/R strings: V_cm and the drive taps, vcmi for the integrator, the vsmp tap, vpark |
+| smp_buf | `xschem/smp_buf.sch` | unity-gain OTA follower from vref's vsmp tap to the sampling reference of sc_pump |
 | drv_buf | `xschem/drv_buf.sch` | class-AB buffer that regulates the selected D pin through its sense switch; closes its own loop while no bank is on |
 | sw_cap | `xschem/sw_cap.sch` | force and sense switches on D and S, park through 20 kOhm, D-to-S short held while parked, pd to VSS |
 | cvc_amp | `xschem/cvc_amp.sch` | folded cascode with lvt NMOS input and the C_f reset switch, held in reset while no bank is on |
@@ -157,11 +160,28 @@ valid, and RDY rises at its end.
 
 Each leaf cell is an xschem schematic drawn by hand, with the reason for each size beside its device;
 the sheet is the source, and `make netlist` netlists it with junction areas from the kit's symbols.
-The names of the plan are kept, with two additions: `out_gate` (the output forcing of pd_ctl, as a cell
-of its own) and the `vsmp` output of vref (see `doc/notes/sampling-reference.md`). vref brings its
+The names of the plan are kept, with three additions: `out_gate` (the output forcing of pd_ctl, as a
+cell of its own), the `vsmp` output of vref (see `doc/notes/sampling-reference.md`) and `smp_buf`,
+which buffers it (`doc/notes/time-step.md`). vref brings its
 loop's feedback input out as `fb` and `tap_r`, joined one level up, so that a bench can break the loop.
 pd_ctl's clock-loss timer watches `clk_alive`, CLK divided by 16 in the sequencer, rather than CLK
 itself (`doc/notes/analog-clock-cost.md`, `doc/notes/clock-loss-timer.md`).
+
+## Layout
+
+The core (`cvc_core`: drv_buf, the three sw_cap banks and cvc_amp) is drawn in Magic by the scripts
+in `layout/`, one a cell and `layout/cvc_core.tcl` for the assembly, on the kit's device generators
+with the wiring drawn by hand. It is 895 x 560 um (0.50 mm2), most of it drv_buf's 245 pF MIM array,
+and is not compacted yet. The CVC input pair is common-centroid in two rows with dummies, the fold
+sources, cascodes and NMOS mirror are interdigitated, the drive pair is common-centroid and its
+class-AB copies share their output devices' diffusion, and one sw_cap layout is placed three times
+with straight D and S routes of equal length. `make layout` writes the cells into `build/layout/`,
+`make pex` merges the fingers of signoff's flat extraction (capacitance only) into the netlists that
+every bench simulates, and `make extract` adds DRC, LVS and the CVC loop at tt.
+`signoff/cvc_core.toml` judges the drawn cells alone. `doc/cvc_core.png` (written by
+`layout/plot.py`) shows the core.
+
+![cvc_core](doc/cvc_core.png)
 
 The design review is in `doc/design_review.rst`, and each design failure met so far has a note in
 `doc/notes/`. `doc/crossings.md` has the block benches at the crossings of the supply and

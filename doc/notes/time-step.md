@@ -56,11 +56,43 @@ pumped packets, a vcmi of 22 kOhm and 40 pF and the pumps moved by 50 ns changed
 the only one: with vcmi's capacitor cut from 43 to 15 pF the settled cycles gave 0.50027, 0.50024 and
 0.50158 (0.13 %), and with 7.5 pF 0.50279, 0.50056 and 0.50176 (0.22 %), so vcmi was left at 43 pF.
 
+## The carrier: the sampling reference
+
+Each C_o samples vo on plate A against vsmp on plate B. vsmp came from its own 21 kOhm string with
+14.4 pF, so each sample dipped it, and it settled with about 0.4 us, not completely within the sample
+window. What was left at the window's end depended on the time step and on where the CLK-timed job
+fell against the trip. Whole-circuit wake runs at 4 ns, schematic netlists, spread of M over three
+cycles in % of span:
+
+| vsmp driven by | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| the string as designed | 0.167 | 0.113 | 0.042 | 0.156 |
+| an ideal buffer of the tap (tt, ff_hot) or an ideal source (ss) | 0.029 | 0.065 | 0.061 | 0.038 |
+| the same behind 1 kOhm, with 14.4 pF at its output | 0.012 | | | |
+| an ideal buffer on vcmi instead, vsmp as designed | 0.077 | | | |
+| the string, with 48 units of 30 um MIM in place of 8 | 0.067 | | | |
+| smp_buf, a five-transistor OTA follower | 0.036 | 0.127 | 0.077 | 0.025 |
+| smp_buf, with sc_pump's sample switches three times wider | 0.010 | 0.056 | 0.054 | |
+
+With the ideal buffer T_off grew from 19.84 to 21.10 us at tt: the unsettled sample had taken about
+6 % off every packet, a gain error that cancels in M only to first order. A bigger capacitor on the
+string alone helped less, and an NMOS source follower, level-shifted by a diode in the string, was
+rejected because its body effect put the gate near 1.5 V and starved vref's current sources at
+1.62 V. The first OTA follower, with a standard PMOS mirror, put its input device in triode at
+ss_cold (0.228 %); the one taken has lvt mirrors and pair, a 50 uA tail from bias_bm's seventh
+output, 1.8 pF at its output and 82 to 84 degrees of phase margin (`pm_smp`). At the ss corners the
+sample switches themselves, about 8 kOhm with vo near 1 V, set the floor: three times wider, they
+bring ss_cold and ss_hot to 0.056 and 0.054 %, still just over the row. The macro takes both changes.
+
+With the buffer, an 8 ns step limit gave 0.19 % at tt for 13 % less CPU time, so the full-circuit
+benches keep their 4 ns limit.
+
 ## Left open
 
 The row on the spread of M over the settled cycles of the wake run (at most 0.05 % of span) is in
-`signoff/pending` with its figures. The full-circuit benches keep the 4 ns limit: a 2 ns limit costs
-1.5 times the CPU time and does not by itself bring the spread under the row.
+`signoff/pending` with its figures while the ss corners miss it. Three attempts are recorded above
+(the buffer, the buffer with wider switches, and the step limit before them); the next lead is the
+sample switches' resistance at ss, which wider devices only partly cure.
 
 ## The first cycle after wake
 
