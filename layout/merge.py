@@ -3,7 +3,8 @@
 
 Magic gives every finger a device of its own and puts a node's whole junction area on one of them,
 so a plain M= merge would count that area M times. Here the fingers of one size between the same
-nets are summed and each merged device carries the mean share.
+nets are summed, each merged device carries the mean share, and mult (MF for a MIM) is set with m
+so that the kit's mismatch shrinks with the device's size as it does on the schematic.
 """
 import sys
 from collections import OrderedDict
@@ -53,7 +54,10 @@ def merge(lines):
         words += [f"{k}={v:.6g}" for k, v in size]
         if len(nets) == 4:
             words += [f"{j}={entry[j] / count:.6g}" for j in JUNCTIONS]
-        words.append(f"m={count:g}")
+        # the kit scales a device's mismatch by its mult (a MIM's by MF): without it, m copies would
+        # all share one finger's offset
+        copies = "MF" if "cap_mim" in model else "mult"
+        words.append(f"{copies}={count:g} m={count:g}")
         merged.append(" ".join(words))
     return others, merged
 

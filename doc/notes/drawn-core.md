@@ -39,3 +39,11 @@ output was at 0.8 mV and the sense node at 0.873 V. The bench held the loop's DC
 which 1 GOhm can't hold. The bench (and `pm_drv`, which has the same path) now uses 10 MOhm, whose
 pole at 160 Hz is far below the 10 kHz start of the sweep. At tt, extracted, the CVC loop with 300 pF
 then gave 95.6 degrees (95.99 on the schematic).
+
+## Mismatch of one finger on every merged device
+
+The first merge wrote the merged fingers as `m=N` alone. The kit scales a device's mismatch by
+1/sqrt(l w mult), and the schematic writes `mult=N m=N`, so each merged device drew one finger's
+offset and applied it to all N: the CVC input pair's 200 fingers came out about 14 times too wide.
+The 30-sample offset run found it (`doc/mismatch.md`): the S pin spread with 10.5 mV of sigma
+extracted against 0.65 mV on the schematic. `layout/merge.py` now writes `mult` (MF for a MIM) with m.
