@@ -91,9 +91,12 @@ wake: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	@# The core's own run (DRC, LVS, one row) works in build/signoff/cvc_core alone and mostly on one
+	@# core, so it runs beside the long one instead of before it.
 	@start=$$(date +%s); status=0; \
-	  signoff run signoff/cvc_core.toml || status=$$?; \
+	  signoff run signoff/cvc_core.toml > build/signoff_cvc_core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) || status=$$?; \
+	  wait $$core || status=$$?; cat build/signoff_cvc_core.log; \
 	  echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -26,7 +26,8 @@ set wr_vecnames
 save v(done) v(mark0) v(mark1) v(mark2) v(short_sx) v(short_dx) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR)
 + v(xafe.vcm) v(xafe.vcmi)
 stop when v(done) > 0.9
-tran 2n 400u 0 4n
+* The rows hold T_ref / T_off to 2 %, far coarser than the 4 ns limit of the M benches is set for.
+tran 2n 400u 0 10n
 wrdata waves.dat v(mark0) v(mark1) v(mark2) v(short_sx) v(short_dx) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(ERR)
 + v(xafe.vcm) v(xafe.vcmi)
 .endc
