@@ -1,9 +1,6 @@
 * Whole circuit for the full-circuit benches: hygro_afe, the sequencer in Icarus, its bridges and the sensor.
 * The deck defines vsrc (supply before its 1 Ohm and 10 nH), pd_in, rst_in, clk_run and the params
 * cx0 cx1 cx2 rx0 rx1 rx2 and logic_high (the level of the bench's own control inputs).
-* KLU solves this circuit about 10 % faster than ngspice's default solver (sim at tt: 309 against
-* 333 to 353 s of CPU, M within 0.0001); none of these benches runs .noise, which KLU breaks.
-.options klu
 .include ../spice/cvc_core.spice
 .include ../spice/hygro_afe.spice
 .include sensor.spice
