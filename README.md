@@ -20,31 +20,34 @@ relaxation oscillator, eight phases per capacitor over C_off, C_ref and C_x.
 
 ## Results
 
-All figures below come from the schematic netlists (xschem, with junction areas and estimated wire
-loads) simulated in ngspice through `signoff`, with the sequencer running in Icarus through d_cosim.
-Nothing is drawn yet, so no figure comes from an extracted layout, and there is no model yet. The
-table is the one that `signoff run signoff/hygro.toml` wrote (build/signoff/hygro/spec/table.md) in
-`.ci/run` on a fresh clone of commit 6ff1610; the commit after it changed only `signoff/pending` and
-documents. "Where" is the corner of the worst value, and "Least" and "Greatest" span the four corners
-(tt, ss_cold, ss_hot, ff_hot). Every row that is missed or not measured has its reason in
-`signoff/pending`.
+The core that is drawn (drv_buf, the three sw_cap banks and cvc_amp) is simulated from its extracted
+layout (capacitance only, fingers merged) in every row that uses it; the other blocks are simulated
+from their schematic netlists (xschem, with junction areas and estimated wire loads), and the
+sequencer runs in Icarus through d_cosim. signoff writes "on the schematic" for any row whose bench
+holds a block that is not drawn, which is every whole-circuit row. There is no model yet. The table
+is the one that `signoff run signoff/hygro.toml` wrote (build/signoff/hygro/spec/table.md) in
+`.ci/run` on a fresh clone of commit 55e8449. "Where" is the corner of the worst value, and "Least"
+and "Greatest" span the four corners (tt, ss_cold, ss_hot, ff_hot). Every row that is missed or not
+measured has its reason in `signoff/pending`. `signoff run signoff/cvc_core.toml` in the same run
+ended SIGNOFF PASS: zero DRC errors in both decks, LVS matched for the three cells and the core, and
+the CVC loop with 300 pF on the extracted cells held 94.9 to 96.2 degrees.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| M at C_x = 250 pF, R_x open (ideal 0.5), typical | at least 0.497, at most 0.503 | 0.50111 |  | tt | 0.50111 | 0.50111 | met on the schematic |
-| M at C_x = 250 pF, R_x open (ideal 0.5) | at least 0.497, at most 0.503 | 0.50224 |  | ff_hot | 0.50111 | 0.50224 | met on the schematic |
-| leakage error at C_x = 250 pF, R_x = 500 kOhm against open, extracted | at most 0.6 | 0.3844 | pF | ss_cold | 0.12742 | 0.3844 | met on the schematic |
-| leakage error at 500 kOhm over fixed-seed mismatch, typical | at most 0.6 | 0.45911 | pF | tt sample 2 | 0.2423 | 0.45911 | met on the schematic |
-| largest deviation of M from the ideal line at 210, 250 and 290 pF, extracted | at most 0.3 | 0.36396 | % of span | ss_cold | 0.084829 | 0.36396 | missed on the schematic |
-| change of M from 1.62 V to 1.98 V | at most 0.2 | 0.25897 | % of span | ff_hot | 0.0043622 | 0.25897 | missed on the schematic |
-| pd release to the first M within 0.5 % of span of settled | at most 250 | 109.34 | us | ss_cold | 77.416 | 109.34 | met on the schematic |
-| supply current in power-down, CLK stopped (the specification's case is fast and 85 C) | at most 500 | 314.83 | nA | ff_hot | 3.4723 | 314.83 | met on the schematic |
-| average supply current while converting | at most 6 | 5.6588 | mA | tt | 5.6588 | 5.6588 | met on the schematic |
+| M at C_x = 250 pF, R_x open (ideal 0.5), typical | at least 0.497, at most 0.503 | 0.50068 |  | tt | 0.50068 | 0.50068 | met on the schematic |
+| M at C_x = 250 pF, R_x open (ideal 0.5) | at least 0.497, at most 0.503 | 0.50197 |  | ss_cold | 0.50068 | 0.50197 | met on the schematic |
+| leakage error at C_x = 250 pF, R_x = 500 kOhm against open, extracted | at most 0.6 | 0.34048 | pF | ss_hot | 0.26314 | 0.34048 | met on the schematic |
+| leakage error at 500 kOhm over fixed-seed mismatch, typical | at most 0.6 | 0.29186 | pF | tt sample 3 | 0.26502 | 0.29186 | met on the schematic |
+| largest deviation of M from the ideal line at 210, 250 and 290 pF, extracted | at most 0.3 | 0.2074 | % of span | ss_cold | 0.06753 | 0.2074 | met on the schematic |
+| change of M from 1.62 V to 1.98 V | at most 0.2 | 0.090169 | % of span | ss_cold | 0.0056645 | 0.090169 | met on the schematic |
+| pd release to the first M within 0.5 % of span of settled | at most 250 | 117.18 | us | ss_cold | 81.019 | 117.18 | met on the schematic |
+| supply current in power-down, CLK stopped (the specification's case is fast and 85 C) | at most 500 | 330.65 | nA | ff_hot | 10.164 | 330.65 | met on the schematic |
+| average supply current while converting | at most 6 | 5.7202 | mA | tt | 5.7202 | 5.7202 | met on the schematic |
 | the model's M against the transistors at 250 pF and 500 kOhm | at most 0.2 |  | % of span |  |  |  | not measured |
-| CVC amplifier loop with 300 pF at its input | at least 60 | 95.298 | deg | ff_hot | 95.298 | 96.273 | met on the schematic |
-| drive buffer loop into 300 pF | at least 60 | 71.842 | deg | ss_cold | 71.842 | 76.729 | met on the schematic |
+| CVC amplifier loop with 300 pF at its input | at least 60 | 94.9 | deg | ff_hot | 94.9 | 96.16 | met |
+| drive buffer loop into 300 pF | at least 60 | 68.576 | deg | ss_cold | 68.576 | 72.086 | met |
 | integrator OTA loop with C_int = 10 pF | at least 60 | 61.385 | deg | ff_hot | 61.385 | 70.049 | met on the schematic |
-| worst bias current over settled, 20 us after each start (fast and slow supply ramps, pd release) | at least 0.95, at most 1.05 | 1.0029 |  | ss_cold | 0.99781 | 1.0029 | met on the schematic |
+| worst bias current over settled, 20 us after each start (fast and slow supply ramps, pd release) | at least 0.95, at most 1.05 | 1.0009 |  | ss_cold | 0.99952 | 1.0009 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | setup slack at the slow corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -52,44 +55,44 @@ documents. "Where" is the corner of the worst value, and "Least" and "Greatest" 
 | setup slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| leakage error at C_x = 250 pF, R_x = 200 kOhm against open | at most 1 | 0.78658 | pF | ss_cold | 0.56461 | 0.78658 | met on the schematic (stretch) |
-| per-cycle jitter of M, from .noise, as capacitance | at most 0.05 | 0.11794 | pF rms | ff_hot | 0.088325 | 0.11794 | missed on the schematic (stretch) |
-| V_cm settled, at every corner (review R4) | at least 0.75, at most 0.85 | 0.77896 | V | ss_hot | 0.77896 | 0.8178 | met on the schematic |
-| C-dependent charge missing at the sample instant, 200 against 300 pF (review R1, R2) | at most 0.05 | 0.10793 | % of span | ss_hot | 0.020296 | 0.10793 | missed on the schematic |
-| CVC loop with 200 pF at its input (review R9) | at least 60 | 93.814 | deg | ff_hot | 93.814 | 94.382 | met on the schematic |
-| CVC loop with the sensor open (review R9) | at least 60 | 62.352 | deg | ss_cold | 62.352 | 77.576 | met on the schematic |
-| CVC loop in reset (review R9) | at least 60 | 94.126 | deg | ss_cold | 94.126 | 95.067 | met on the schematic |
-| drive loop into 200 pF returning through the CVC (review R12) | at least 60 | 69.571 | deg | ss_cold | 69.571 | 75.723 | met on the schematic |
-| drive loop with the sensor open (review R12) | at least 60 | 61.492 | deg | ss_cold | 61.492 | 69.903 | met on the schematic |
-| drive loop into 300 pF with the CVC in reset (review R12) | at least 60 | 72.312 | deg | ss_cold | 72.312 | 77.375 | met on the schematic |
-| vref's V_BE/R1 loop with every block of the macro on its outputs (review R20) | at least 60 | 73.18 | deg | ff_hot | 73.18 | 90.945 | met on the schematic |
-| comparator trip delay on a 70 mV/us ramp | at least 0, at most 100 | 90.421 | ns | ss_hot | 60.632 | 90.421 | met on the schematic |
+| leakage error at C_x = 250 pF, R_x = 200 kOhm against open | at most 1 | 0.76325 | pF | ff_hot | 0.61276 | 0.76325 | met on the schematic (stretch) |
+| per-cycle jitter of M, from .noise, as capacitance | at most 0.05 | 0.11793 | pF rms | ff_hot | 0.088322 | 0.11793 | missed on the schematic (stretch) |
+| change of T_ref / T_off when SX is shorted to VSS, against the same run's good sensor (review R6) | at most 2 | 2.2791 | % | ff_hot | 0.010652 | 2.2791 | missed on the schematic |
+| ERR with SX shorted to VSS (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| lowest V_cm with SX shorted to VSS (review R6) | at least 0.75 | 0.76823 | V | ss_hot | 0.76823 | 0.80358 | met on the schematic |
+| change of T_ref / T_off when DX is shorted to VDD, against the same run's good sensor (review R6) | at most 2 | 3.6672 | % | ff_hot | 0.21739 | 3.6672 | missed on the schematic |
+| ERR with DX shorted to VDD (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| lowest V_cm with DX shorted to VDD (review R6) | at least 0.75 | 0.768 | V | ss_hot | 0.768 | 0.79865 | met on the schematic |
+| OUT edges after CLK stops inside a drive window (review R10) | at least 4 | 4 |  | ss_cold | 4 | 13 | met on the schematic |
+| DC left across any capacitor at the end of the clock-stop run (review R10) | at most 1 | 0.0002326 | mV | ff_hot | 5.4511e-06 | 0.0002326 | met on the schematic |
+| V_cm settled, at every corner (review R4) | at least 0.75, at most 0.85 | 0.77891 | V | ss_hot | 0.77891 | 0.81777 | met on the schematic |
+| C-dependent charge missing at the sample instant, 200 against 300 pF (review R1, R2) | at most 0.05 | 0.13193 | % of span | ss_hot | 0.0083367 | 0.13193 | missed |
+| CVC loop with 200 pF at its input (review R9) | at least 60 | 93.346 | deg | ff_hot | 93.346 | 94.225 | met |
+| CVC loop with the sensor open (review R9) | at least 60 | 60.618 | deg | ss_cold | 60.618 | 75.151 | met |
+| CVC loop in reset (review R9) | at least 60 | 93.95 | deg | ss_cold | 93.95 | 94.776 | met |
+| drive loop into 200 pF returning through the CVC (review R12) | at least 60 | 66.053 | deg | ss_cold | 66.053 | 70.982 | met |
+| drive loop with the sensor open (review R12) | at least 60 | 57.665 | deg | ss_cold | 57.665 | 64.377 | missed |
+| drive loop into 300 pF with the CVC in reset (review R12) | at least 60 | 69.151 | deg | ss_cold | 69.151 | 72.87 | met |
+| vref's V_BE/R1 loop with every block of the macro on its outputs (review R20) | at least 60 | 73.181 | deg | ff_hot | 73.181 | 90.947 | met on the schematic |
+| vsmp buffer loop with sc_pump's C_o sampling on its output and with none, the worse (review R22) | at least 60 | 82.23 | deg | ff_hot | 82.23 | 84.167 | met on the schematic |
+| comparator trip delay on a 70 mV/us ramp | at least 0, at most 100 | 90.427 | ns | ss_hot | 59.992 | 90.427 | met on the schematic |
 | last rising edge of clk_alive to the plates parking (review R10, R16) | at least 2, at most 8 | 6.5579 | us | ss_hot | 4.0176 | 6.5579 | met on the schematic |
 | running clock-loss timer's peak over its trip level, clk_alive from logic cells (review R16) | at most 0.5 | 0.23356 |  | ff_hot | 0.14155 | 0.23356 | met on the schematic |
 | pd_ctl's own current in power-down, CLK stopped | at most 20 | 0.30426 | nA | ff_hot | 0.022241 | 0.30426 | met on the schematic |
 | PD falling to the sequencer's reset release, after its rail is up (review R11) | at least 0.1, at most 5 | 0.69181 | us | ff_hot | 0.69181 | 1.1471 | met on the schematic |
-| OUT edges after CLK stops inside a drive window (review R10) | at least 4 | 5 |  | ss_cold | 5 | 14 | met on the schematic |
-| DC left across any capacitor at the end of the clock-stop run (review R10) | at most 1 | 0.0002676 | mV | ff_hot | 8.4768e-07 | 0.0002676 | met on the schematic |
-| T_ref / T_off with SX shorted to VSS, within 2 % of the 1.188 of a good sensor at tt (review R6) | at least 1.164, at most 1.212 | 1.1614 |  | ss_hot | 1.1614 | 1.1875 | missed on the schematic |
-| ERR with SX shorted to VSS (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| lowest V_cm with SX shorted to VSS (review R6) | at least 0.75 | 0.76889 | V | ss_hot | 0.76889 | 0.80395 | met on the schematic |
-| T_ref / T_off with DX shorted to VDD, within 2 % of the 1.188 of a good sensor at tt (review R6) | at least 1.164, at most 1.212 | 1.1615 |  | ss_hot | 1.1615 | 1.1877 | missed on the schematic |
-| ERR with DX shorted to VDD (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| lowest V_cm with DX shorted to VDD (review R6) | at least 0.75 | 0.77725 | V | ss_hot | 0.77725 | 0.81526 | met on the schematic |
-| peak-to-peak spread of M over the last three cycles of the wake run (review R22) | at most 0.05 | 0.16719 | % of span | tt | 0.041859 | 0.16719 | missed on the schematic |
+| peak-to-peak spread of M over the last three cycles of the wake run (review R22) | at most 0.05 | 0.032082 | % of span | ff_hot | 0.014636 | 0.032082 | met on the schematic |
 
-The main function at typical: T_off = 19.837 us, T_ref = 23.559 us, T_x = 21.702 us and M = 0.50111
-at 250 pF with R_x open, from the first cycle after wake (no cycle is discarded). The rows that
-compare single cycles (linearity, supply, the spread of M) carry a cycle-to-cycle wander of M of up
-to 0.17 % of span whose carrier is not found yet (`doc/notes/time-step.md`). The settling residue
-misses since `xfer` drives both signs (`doc/notes/open-sensor-margins.md`), and the shorted-pin span
-rows compare every corner with the good sensor's ratio at tt, which the good sensor itself misses at
-ss_hot.
+The main function at typical: T_off = 21.155 us, T_ref = 25.558 us, T_x = 23.360 us and M = 0.50068
+at 250 pF with R_x open, from the first cycle after wake. The cycle-to-cycle wander of M (review R22)
+came from the sampling reference vsmp and is mended by `smp_buf` and wider sample switches
+(`doc/notes/time-step.md`): the spread over the wake run's settled cycles is 0.015 to 0.032 % of span.
+Four rows are missed and listed: the drive loop with the sensor open at ss_cold on the extracted core,
+the settling residue at the hot corners, and the ratio shifts with SX or DX shorted at ff_hot
+(`doc/notes/shorted-pin-leak.md`; the SX row gave 1.90 % at a 4 ns step and 2.28 % at the 10 ns
+that this run used). The 30-sample offset run outside CI is in `doc/mismatch.md`.
 
-That signoff run took 2133 s of wall time on 8 cores (the whole `.ci/run` 2136 s). Its longest runs
-are the whole-circuit benches, each of which stops as soon as it holds the cycles it needs: wake
-(three cycles) 12 to 16 minutes, lin, leak and supply 10 to 12 minutes, sim about 4 minutes, with
-eight runs side by side.
+That run took 48 minutes 19 s of wall time for `.ci/run` on 8 cores, over the 40 minutes aimed at; the
+whole-circuit benches hold nearly all of the CPU time (leak alone, nine runs, about a third).
 
 ## Use
 
@@ -105,10 +108,10 @@ make test                     # pytest, then the whole signoff run of both confi
 it onto sky130_fd_sc_hd for the power-down bench. With a process for CORNER, `make sim` runs that
 process's corner of `signoff/hygro.toml` (ss_hot, ff_hot) with TEMP and VDD where they are given.
 `make sim` and `make wake` print the bench's figures and the rows they meet or miss, and exit
-non-zero when a row is missed (`make wake` at tt: 92.8 us, with the spread row missed). `make sim` at
-ss, 85 C, 1.62 V and 500 kOhm printed M = 0.50486 (T_off 22.293 us, T_ref 25.885 us, T_x 24.107 us),
-outside the function row, which is judged with R_x open. `.ci/run` does
-the same from a fresh clone and prints `signoff/pending` and the wall time of the signoff run.
+non-zero when a row is missed. With RX given, `make sim` is judged against the function row, which
+holds M with R_x open, so a leaky sensor can make it exit non-zero while the leakage row is met.
+`.ci/run` builds everything from a fresh clone, runs `make test` and prints `signoff/pending` and the
+wall time of the signoff runs.
 
 Tools: ngspice 45 with d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang, xschem 3.4.7,
 Magic with the sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's
