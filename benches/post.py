@@ -45,20 +45,26 @@ def first_settled(cycles, release, tolerance):
     raise PeriodError(f"no cycle before the last one within {tolerance} of M = {settled:.5f}")
 
 
+def marks_of_samples(data, vdd, prefix):
+    """For each sample, the index of the bench's marker signal (prefix0, prefix1, ...) that is high, else None."""
+    names = sorted(name for name in data if name.startswith(prefix) and name[len(prefix):].isdigit())
+    if not names:
+        raise PeriodError(f"the waveforms have no {prefix} signals")
+    marks = []
+    for k in range(len(data["time"])):
+        high = [int(name[len(prefix):]) for name in names if data[name][k] > vdd / 2]
+        marks.append(high[0] if len(high) == 1 else None)
+    return marks
+
+
 def cycle_step(data, cycle, vdd):
     """Index of the bench's step signal that is high over all of the cycle's C_x phases, else None.
 
     The bench changes its step while the sensor is parked, so a cycle belongs to the step under which
     its sensor phases ran."""
-    names = sorted(name for name in data if name.startswith("step") and name[4:].isdigit())
-    if not names:
-        raise PeriodError("the waveforms have no step signals")
     sensor_start = cycle.end - cycle.t_x
-    steps = set()
-    for k, time in enumerate(data["time"]):
-        if sensor_start <= time <= cycle.end:
-            high = [int(name[4:]) for name in names if data[name][k] > vdd / 2]
-            steps.add(high[0] if len(high) == 1 else None)
+    steps = {step for time, step in zip(data["time"], marks_of_samples(data, vdd, "step"))
+             if sensor_start <= time <= cycle.end}
     return steps.pop() if len(steps) == 1 else None
 
 
@@ -85,18 +91,6 @@ def clock_stop_figures(data, vdd):
     dc = max(abs(data[d][-1] - data[s][-1]) for d, s in pairs)
     return {"stop_us": stop * 1e6, "edges_after_stop": len(edges), "dc_mv": dc * 1e3,
             "run_after_stop_us": (times[-1] - stop) * 1e6}
-
-
-def marks_of_samples(data, vdd, prefix):
-    """For each sample, the index of the bench's marker signal (prefix0, prefix1, ...) that is high, else None."""
-    names = sorted(name for name in data if name.startswith(prefix) and name[len(prefix):].isdigit())
-    if not names:
-        raise PeriodError(f"the waveforms have no {prefix} signals")
-    marks = []
-    for k in range(len(data["time"])):
-        high = [int(name[len(prefix):]) for name in names if data[name][k] > vdd / 2]
-        marks.append(high[0] if len(high) == 1 else None)
-    return marks
 
 
 def shorted_pin_figures(data, vdd):
