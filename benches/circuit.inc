@@ -103,9 +103,10 @@ asteps [step0_d step1_d count3] [step0 step1 step2] to_bench
 * phase 1 of the cycle after the N-th whole one is labelled, so the edge that closes that cycle's
 * first phase, which the period script needs, is in the run.
 adone1 [count2 ph0_d] done1_d and_gate
+adone2 [count3 ph0_d] done2_d and_gate
 adone3 [count4 ph0_d] done3_d and_gate
 .model and3_gate d_and(rise_delay=1e-10 fall_delay=1e-10)
-adones [done1_d done3_d] [done1 done3] to_bench
+adones [done1_d done2_d done3_d] [done1 done2 done3] to_bench
 
 * the macro and its sensor
 xafe vdd_afe 0 PD clk_alive DOFF SOFF DREF SREF DX SX

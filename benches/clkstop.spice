@@ -15,7 +15,7 @@ arun [run_d] [clk_run] to_bench
 set wr_singlescale
 set wr_vecnames
 save v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(clk_run) v(DOFF) v(SOFF) v(DREF) v(SREF) v(DX) v(SX)
-tran 2n 60u 0 4n
+tran 2n 60u 0 6n
 wrdata waves.dat v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) v(clk_run) v(DOFF) v(SOFF) v(DREF) v(SREF) v(DX) v(SX)
 .endc
 .end

@@ -6,12 +6,15 @@ vrst rst_in 0 pwl(0 0 6u 0 6.002u {vdd})
 vrun clk_run 0 dc {vdd}
 .include circuit.inc
 
+* A mismatch sample is judged at 500 kOhm alone, so it stops after that cycle.
+bdone leak_done 0 v='MC_MM_SWITCH > 0.5 ? v(done2) : v(done3)'
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(done3) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
-stop when v(done3) > 0.9
-tran 2n 330u 0 4n
+save v(leak_done) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
+stop when v(leak_done) > 0.9
+tran 2n 330u 0 6n
 wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup)
 .endc
 .end

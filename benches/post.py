@@ -80,6 +80,16 @@ def points(data, cycles, vdd, wanted, bench):
     return chosen
 
 
+def leakage_figures(data, cycles, vdd, mismatch):
+    """Leakage errors in pF against the open cycle. A mismatch sample stops after the 500 kOhm
+    cycle, as its deck does, since only that figure is judged over samples."""
+    if mismatch:
+        open_, r500k = (c.m for c in points(data, cycles, vdd, (0, 1), "leak"))
+        return {"err_500k_pf": abs(r500k - open_) * SPAN_PF}
+    open_, r500k, r200k = (c.m for c in points(data, cycles, vdd, (0, 1, 2), "leak"))
+    return {"err_500k_pf": abs(r500k - open_) * SPAN_PF, "err_200k_pf": abs(r200k - open_) * SPAN_PF}
+
+
 def clock_stop_figures(data, vdd):
     """OUT edges after CLK stopped, and the largest DC left across a capacitor at the end."""
     times = data["time"]
@@ -130,26 +140,39 @@ def shorted_pin_figures(data, vdd):
     return figures
 
 
+def conversion_figures(data, vdd):
+    """The first cycle's periods, M and supply current, then the shorted pins' figures if the run
+    went on to short them. The cycle must have ended before SX was first shorted."""
+    if "shorts_on" not in data:
+        raise PeriodError("the waveforms have no shorts_on signal")
+    shorts = data["shorts_on"][0] > 0.5
+    thrown = next((t for t, level in zip(data["time"], data["short_sx"]) if level > vdd / 2), None)
+    if shorts and thrown is None:
+        raise PeriodError("the run was to short the pins, and SX was never shorted")
+    cycle = measure_waveforms(data, vdd)[0]
+    if thrown is not None and cycle.end > thrown:
+        raise PeriodError(f"no whole cycle before SX was shorted at {thrown * 1e6:.3f} us")
+    print(f"cycle 0: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
+          f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
+    found = {"m": cycle.m, "t_off_us": cycle.t_off * 1e6, "t_ref_us": cycle.t_ref * 1e6,
+             "t_x_us": cycle.t_x * 1e6, "idd_ma": abs(mean_current(data, cycle.start, cycle.end)) * 1e3}
+    return found | shorted_pin_figures(data, vdd) if shorts else found
+
+
 def figures(bench, data, vdd, arguments):
     if bench == "clkstop":
         return clock_stop_figures(data, vdd)
-    if bench == "short":
-        return shorted_pin_figures(data, vdd)
+    if bench == "sim":
+        return conversion_figures(data, vdd)
     cycles = measure_waveforms(data, vdd)
     for number, cycle in enumerate(cycles):
         print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
               f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
-    if bench == "sim":
-        cycle = cycles[0]
-        return {"m": cycle.m, "t_off_us": cycle.t_off * 1e6, "t_ref_us": cycle.t_ref * 1e6,
-                "t_x_us": cycle.t_x * 1e6,
-                "idd_ma": abs(mean_current(data, cycle.start, cycle.end)) * 1e3}
     if bench == "lin":
         chosen = points(data, cycles, vdd, (0, 1, 2), bench)
         return {"dev_pct": worst_deviation_pct(list(zip(arguments.cx_pf, (c.m for c in chosen))))}
     if bench == "leak":
-        open_, r500k, r200k = (c.m for c in points(data, cycles, vdd, (0, 1, 2), bench))
-        return {"err_500k_pf": abs(r500k - open_) * SPAN_PF, "err_200k_pf": abs(r200k - open_) * SPAN_PF}
+        return leakage_figures(data, cycles, vdd, arguments.mismatch)
     if bench == "supply":
         low, high = (c.m for c in points(data, cycles, vdd, (0, 2), bench))
         return {"dm_pct": abs(high - low) * 100}
@@ -164,10 +187,11 @@ def figures(bench, data, vdd, arguments):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sim", "lin", "leak", "supply", "wake", "short", "clkstop"])
+    parser.add_argument("bench", choices=["sim", "lin", "leak", "supply", "wake", "clkstop"])
     parser.add_argument("--cx-pf", type=float, nargs=3, default=[210.0, 250.0, 290.0])
     parser.add_argument("--release-us", type=float, default=0.0)
     arguments = parser.parse_args()
+    arguments.mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(done3) v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
 stop when v(done3) > 0.9
-tran 2n 330u 0 4n
+tran 2n 330u 0 6n
 wrdata waves.dat v(step0) v(step1) v(step2) v(OUT) v(SEL1) v(SEL0) v(PH2) v(PH1) v(PH0) i(vsup) v(VDD)
 .endc
 .end

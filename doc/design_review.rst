@@ -60,7 +60,7 @@ figure (``xfer.residue_pct``) is a row of ``signoff/hygro.toml``.
      - serious
      - Unselected plates are shorted together and parked through 20 kOhm onto a node of their own,
        never the quiet V_cm or a drive tap.
-     - ``short`` bench: a cycle with a good sensor, then one with SX shorted to VSS and one with DX
+     - ``sim`` bench, after its conversion cycle (the good sensor): SX shorted to VSS, then DX
        shorted to VDD; T_ref / T_off moves by at most 2 % from the good cycle's, ERR stays low and V_cm
        holds
    * - R7

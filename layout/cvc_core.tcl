@@ -27,7 +27,7 @@ proc hwire {layer y half x1 x2} {
 # floorplan: channel and rails below, everything on one row above it
 set channel 12.5
 set drv_w 368.0
-set drv_h 547.6
+set drv_h 705.6
 set bank_w 95.14
 set bank_h 95.845
 set amp_w 220.0

@@ -11,7 +11,7 @@ load drv_buf
 set mim_x 1.0
 set mim_y 4.0
 set ncol 8
-set nrow 17
+set nrow 22
 set device_x 272.0
 set channel_x 328.0
 set cursor_y 538.0

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-from post import cycle_step, first_settled, marks_of_samples, points, worst_deviation_pct  # noqa: E402
+from post import (cycle_step, first_settled, leakage_figures, marks_of_samples, points,
+                  worst_deviation_pct)  # noqa: E402
 
 from hygro.periods import Cycle, PeriodError  # noqa: E402
 
@@ -69,6 +70,18 @@ def test_points_follow_the_step_signals_past_a_dropped_cycle():
     # The cycle of step 1 was lost: nothing may stand in for it.
     with pytest.raises(PeriodError, match="step 1 has no whole cycle"):
         points(data, [cycles[0], cycles[2], cycles[3]], 1.8, (0, 1, 2), "lin")
+
+
+def test_leakage_of_a_mismatch_sample_takes_two_cycles():
+    cycles = [cycle(100, 0.5010), cycle(170, 0.5040), cycle(240, 0.5100)]
+    data = stepped(cycles, [0.0, 102e-6, 172e-6])
+    nominal = leakage_figures(data, cycles, 1.8, mismatch=False)
+    assert nominal["err_500k_pf"] == pytest.approx(0.30)
+    assert nominal["err_200k_pf"] == pytest.approx(0.90)
+    assert leakage_figures(data, cycles[:2], 1.8, mismatch=True) == pytest.approx({"err_500k_pf": 0.30})
+    # a nominal run that stopped early has no 200 kOhm cycle, and fails
+    with pytest.raises(PeriodError, match="step 2 has no whole cycle"):
+        leakage_figures(data, cycles[:2], 1.8, mismatch=False)
 
 
 def test_a_step_change_inside_the_sensor_phases_voids_the_cycle():

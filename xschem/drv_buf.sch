@@ -362,13 +362,13 @@ N 3100 420 3260 420 {lab=dF}
 N 3260 420 3360 420 {lab=dF}
 N 3360 420 3560 420 {lab=dF}
 N 3560 420 3700 420 {lab=dF}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 500 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=136}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 500 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=176}
 N 3360 420 3360 470 {lab=dF}
 N 3360 530 3360 700 {lab=VSS}
-T {245 pF holds the crossover
+T {320 pF holds the crossover
 below the gate poles when
 the sensor floats (60 degrees
-at ss_cold needs this much)} 3372 545 0 0 0.2 0.2 {}
+at ss_cold, drawn, needs this much)} 3372 545 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 200 0 0 {name=MR model=nfet_01v8_lvt spiceprefix=X L=0.15 W=5 nf=1}
 N 3220 200 3180 200 {lab=idle}

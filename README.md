@@ -107,9 +107,10 @@ make test                     # pytest, then the whole signoff run of both confi
 `make` alone netlists the schematics with xschem, compiles the sequencer for d_cosim and synthesises
 it onto sky130_fd_sc_hd for the power-down bench. With a process for CORNER, `make sim` runs that
 process's corner of `signoff/hygro.toml` (ss_hot, ff_hot) with TEMP and VDD where they are given.
-`make sim` and `make wake` print the bench's figures and the rows they meet or miss, and exit
-non-zero when a row is missed. With RX given, `make sim` is judged against the function row, which
-holds M with R_x open, so a leaky sensor can make it exit non-zero while the leakage row is met.
+In the signoff run the sim bench goes on after its cycle to short SX to VSS and then DX to VDD
+(review R6), which triples its length. `make sim` runs the same deck ended after the cycle (the
+`conversion` bench) and prints its figures without judging a row. `make wake` prints the wake
+bench's figures and the rows they meet or miss, and exits non-zero when a row is missed.
 `.ci/run` builds everything from a fresh clone, runs `make test` and prints `signoff/pending` and the
 wall time of the signoff runs.
 
@@ -174,7 +175,7 @@ itself (`doc/notes/analog-clock-cost.md`, `doc/notes/clock-loss-timer.md`).
 
 The core (`cvc_core`: drv_buf, the three sw_cap banks and cvc_amp) is drawn in Magic by the scripts
 in `layout/`, one a cell and `layout/cvc_core.tcl` for the assembly, on the kit's device generators
-with the wiring drawn by hand. It is 895 x 560 um (0.50 mm2), most of it drv_buf's 245 pF MIM array,
+with the wiring drawn by hand. It is 895 x 718 um (0.64 mm2), most of it drv_buf's 320 pF MIM array,
 and is not compacted yet. The CVC input pair is common-centroid in two rows with dummies, the fold
 sources, cascodes and NMOS mirror are interdigitated, the drive pair is common-centroid and its
 class-AB copies share their output devices' diffusion, and one sw_cap layout is placed three times

@@ -28,3 +28,14 @@ Chosen: 5 pF on the CVC output (62.4 degrees) and 245 pF on the drive output (61
 a loop that may ring with a broken sensor is worse than a packet that settles 0.03 % of span less.
 The MIM area of the drive capacitor grows by 0.03 mm2. The settling-residue row stays in
 `signoff/pending` with its figure.
+
+## After the core was drawn
+
+The drawn drv_buf, extracted, gave 57.7 degrees at ss_cold with 245 pF (63.9 at tt), against 61.5
+on the schematic: the drawn wiring loads the gate nodes. `pm_drv` at ss_cold on the extracted cell,
+with capacitance added on dF in the bench, gave 59.1 degrees with 25 pF more and 60.4 with 50 pF more.
+The array went from 136 to 176 units of 30 x 30 um (8 columns by 22 rows, about 320 pF), which makes
+drv_buf 158 um taller (368 x 706 um). Extracted, it gives 62.0 degrees at ss_cold and 67.7 at tt,
+and DRC and LVS of the cell and the core pass (`signoff run signoff/cvc_core.toml`). The drive edge
+is slower (tau 7.4 against 6.1 ns at ss_hot), which moved the settling residue at ss_hot from 0.132
+to 0.137 % of span; the residue is set by the CVC loop (see its note).

@@ -4,11 +4,12 @@
 
 The shorted-pin rows first held T_ref / T_off with a shorted pin to within 2 % of 1.188, the ratio
 of a good sensor at tt. A good sensor itself gives 1.1615 at ss_hot, so the rows failed there with
-nothing wrong. The `short` bench now carries its own reference: one run takes a cycle with a good
+nothing wrong. The bench now carries its own reference: one run takes a cycle with a good
 sensor, then shorts SX to VSS, then DX to VDD, each short thrown while the sensor is parked at the
 start of a cycle, one cycle for the references to settle and the next one measured. The rows hold
 the change of T_ref / T_off against the run's good cycle to 2 %. One run replaces the two of before
-and takes about the same simulated time (270 us against 2 x 130 us).
+and takes about the same simulated time (270 us against 2 x 130 us). The sequence now runs on in
+the sim bench after its conversion cycle, which serves as the good cycle (see the note on CI time).
 
 ## What it found
 
@@ -28,6 +29,28 @@ power-up, gave 1.1769 against a good sensor's 1.1811, 0.36 %. So some node takes
 microseconds to recover from the parked bank's plates being pulled to VDD; the candidates are the
 park node vpark, which the shorted bank pulls up through 20 kOhm, and the off switches of that bank,
 which leak into the CVC's buses at 85 C. Neither is confirmed by a run yet.
+
+## What one run shows
+
+The short bench at ff_hot with the extracted core and the 320 pF drive capacitor, saving the
+references and the CVC's nodes (a debug copy of the bench, outside CI), gave 3.82 % for DX and 1.88 %
+for SX. Averaged over 4 us windows:
+
+| node | good sensor | SX to VSS | DX to VDD, 2 to 80 us after the short |
+|---|---|---|---|
+| vpark | 0.806 V | 0.268 V | 1.67 to 1.73 V |
+| vcmi | 0.815 V | 0.837 V | 0.818, 0.826, 0.816, 0.814, 0.803, 0.799 V |
+| vcm, vhi, vlo, vsmp, bias gates | | within 1 mV of the good sensor | within 1 mV |
+
+So the shorted bank drags the shared park node almost to the rail it is shorted to, and vcmi, the
+integrator's and comparator's reference, moves by up to 38 mV and is still drifting 80 us after the
+short is thrown, which is the slow part. In the C_off run under the DX short the drive pin reaches
+its levels as with a good sensor (0.920 and 0.722 V 150 ns after the edge), but the CVC output moves
+by -486 mV on an up job against -224 mV with a good sensor, and by +175 mV on a down job against
++226 mV: each job carries an extra charge of one sign, most of it on the up jobs, and the up jobs take
+vo down to 0.30 V, near the bottom of its swing. Where that charge comes from is not found yet; the
+parked C_ref bank, sitting at vpark (1.7 V) when it is selected, and the off switches of the shorted
+bank, with a rail across them at 85 C, are the candidates to test next.
 
 ## Left open
 
