@@ -26,26 +26,26 @@ from their schematic netlists (xschem, with junction areas and estimated wire lo
 sequencer runs in Icarus through d_cosim. signoff writes "on the schematic" for any row whose bench
 holds a block that is not drawn, which is every whole-circuit row. There is no model yet. The table
 is the one that `signoff run signoff/hygro.toml` wrote (build/signoff/hygro/spec/table.md) in
-`.ci/run` on a fresh clone of commit 55e8449. "Where" is the corner of the worst value, and "Least"
+`.ci/run` on a fresh clone of commit 76b0a47. "Where" is the corner of the worst value, and "Least"
 and "Greatest" span the four corners (tt, ss_cold, ss_hot, ff_hot). Every row that is missed or not
 measured has its reason in `signoff/pending`. `signoff run signoff/cvc_core.toml` in the same run
 ended SIGNOFF PASS: zero DRC errors in both decks, LVS matched for the three cells and the core, and
-the CVC loop with 300 pF on the extracted cells held 94.9 to 96.2 degrees.
+the CVC loop with 300 pF on the extracted cells held 94.9 to 96.3 degrees.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| M at C_x = 250 pF, R_x open (ideal 0.5), typical | at least 0.497, at most 0.503 | 0.50068 |  | tt | 0.50068 | 0.50068 | met on the schematic |
-| M at C_x = 250 pF, R_x open (ideal 0.5) | at least 0.497, at most 0.503 | 0.50197 |  | ss_cold | 0.50068 | 0.50197 | met on the schematic |
-| leakage error at C_x = 250 pF, R_x = 500 kOhm against open, extracted | at most 0.6 | 0.34048 | pF | ss_hot | 0.26314 | 0.34048 | met on the schematic |
-| leakage error at 500 kOhm over fixed-seed mismatch, typical | at most 0.6 | 0.29186 | pF | tt sample 3 | 0.26502 | 0.29186 | met on the schematic |
-| largest deviation of M from the ideal line at 210, 250 and 290 pF, extracted | at most 0.3 | 0.2074 | % of span | ss_cold | 0.06753 | 0.2074 | met on the schematic |
-| change of M from 1.62 V to 1.98 V | at most 0.2 | 0.090169 | % of span | ss_cold | 0.0056645 | 0.090169 | met on the schematic |
-| pd release to the first M within 0.5 % of span of settled | at most 250 | 117.18 | us | ss_cold | 81.019 | 117.18 | met on the schematic |
+| M at C_x = 250 pF, R_x open (ideal 0.5), typical | at least 0.497, at most 0.503 | 0.50072 |  | tt | 0.50072 | 0.50072 | met on the schematic |
+| M at C_x = 250 pF, R_x open (ideal 0.5) | at least 0.497, at most 0.503 | 0.50287 |  | ss_cold | 0.50072 | 0.50287 | met on the schematic |
+| leakage error at C_x = 250 pF, R_x = 500 kOhm against open, extracted | at most 0.6 | 0.34291 | pF | ff_hot | 0.24271 | 0.34291 | met on the schematic |
+| leakage error at 500 kOhm over fixed-seed mismatch, typical | at most 0.6 | 0.2956 | pF | tt sample 3 | 0.26451 | 0.2956 | met on the schematic |
+| largest deviation of M from the ideal line at 210, 250 and 290 pF, extracted | at most 0.3 | 0.26859 | % of span | ss_cold | 0.06581 | 0.26859 | met on the schematic |
+| change of M from 1.62 V to 1.98 V | at most 0.2 | 0.18235 | % of span | ss_cold | 0.00027197 | 0.18235 | met on the schematic |
+| pd release to the first M within 0.5 % of span of settled | at most 250 | 117.18 | us | ss_cold | 81.02 | 117.18 | met on the schematic |
 | supply current in power-down, CLK stopped (the specification's case is fast and 85 C) | at most 500 | 330.65 | nA | ff_hot | 10.164 | 330.65 | met on the schematic |
-| average supply current while converting | at most 6 | 5.7202 | mA | tt | 5.7202 | 5.7202 | met on the schematic |
+| average supply current while converting | at most 6 | 5.7214 | mA | tt | 5.7214 | 5.7214 | met on the schematic |
 | the model's M against the transistors at 250 pF and 500 kOhm | at most 0.2 |  | % of span |  |  |  | not measured |
-| CVC amplifier loop with 300 pF at its input | at least 60 | 94.9 | deg | ff_hot | 94.9 | 96.16 | met |
-| drive buffer loop into 300 pF | at least 60 | 68.576 | deg | ss_cold | 68.576 | 72.086 | met |
+| CVC amplifier loop with 300 pF at its input | at least 60 | 94.871 | deg | ff_hot | 94.871 | 96.347 | met |
+| drive buffer loop into 300 pF | at least 60 | 71.037 | deg | ss_cold | 71.037 | 74.99 | met |
 | integrator OTA loop with C_int = 10 pF | at least 60 | 61.385 | deg | ff_hot | 61.385 | 70.049 | met on the schematic |
 | worst bias current over settled, 20 us after each start (fast and slow supply ramps, pd release) | at least 0.95, at most 1.05 | 1.0009 |  | ss_cold | 0.99952 | 1.0009 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -55,24 +55,24 @@ the CVC loop with 300 pF on the extracted cells held 94.9 to 96.2 degrees.
 | setup slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| leakage error at C_x = 250 pF, R_x = 200 kOhm against open | at most 1 | 0.76325 | pF | ff_hot | 0.61276 | 0.76325 | met on the schematic (stretch) |
+| leakage error at C_x = 250 pF, R_x = 200 kOhm against open | at most 1 | 0.77122 | pF | ff_hot | 0.55259 | 0.77122 | met on the schematic (stretch) |
 | per-cycle jitter of M, from .noise, as capacitance | at most 0.05 | 0.11793 | pF rms | ff_hot | 0.088322 | 0.11793 | missed on the schematic (stretch) |
-| change of T_ref / T_off when SX is shorted to VSS, against the same run's good sensor (review R6) | at most 2 | 2.2791 | % | ff_hot | 0.010652 | 2.2791 | missed on the schematic |
+| change of T_ref / T_off when SX is shorted to VSS, against the same run's good sensor (review R6) | at most 2 | 1.8832 | % | ff_hot | 0.009068 | 1.8832 | met on the schematic |
 | ERR with SX shorted to VSS (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| lowest V_cm with SX shorted to VSS (review R6) | at least 0.75 | 0.76823 | V | ss_hot | 0.76823 | 0.80358 | met on the schematic |
-| change of T_ref / T_off when DX is shorted to VDD, against the same run's good sensor (review R6) | at most 2 | 3.6672 | % | ff_hot | 0.21739 | 3.6672 | missed on the schematic |
+| lowest V_cm with SX shorted to VSS (review R6) | at least 0.75 | 0.76822 | V | ss_hot | 0.76822 | 0.80358 | met on the schematic |
+| change of T_ref / T_off when DX is shorted to VDD, against the same run's good sensor (review R6) | at most 2 | 3.8203 | % | ff_hot | 0.12668 | 3.8203 | missed on the schematic |
 | ERR with DX shorted to VDD (review R6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| lowest V_cm with DX shorted to VDD (review R6) | at least 0.75 | 0.768 | V | ss_hot | 0.768 | 0.79865 | met on the schematic |
+| lowest V_cm with DX shorted to VDD (review R6) | at least 0.75 | 0.76798 | V | ss_hot | 0.76798 | 0.79866 | met on the schematic |
 | OUT edges after CLK stops inside a drive window (review R10) | at least 4 | 4 |  | ss_cold | 4 | 13 | met on the schematic |
-| DC left across any capacitor at the end of the clock-stop run (review R10) | at most 1 | 0.0002326 | mV | ff_hot | 5.4511e-06 | 0.0002326 | met on the schematic |
+| DC left across any capacitor at the end of the clock-stop run (review R10) | at most 1 | 0.00023307 | mV | ff_hot | 3.9728e-06 | 0.00023307 | met on the schematic |
 | V_cm settled, at every corner (review R4) | at least 0.75, at most 0.85 | 0.77891 | V | ss_hot | 0.77891 | 0.81777 | met on the schematic |
-| C-dependent charge missing at the sample instant, 200 against 300 pF (review R1, R2) | at most 0.05 | 0.13193 | % of span | ss_hot | 0.0083367 | 0.13193 | missed |
-| CVC loop with 200 pF at its input (review R9) | at least 60 | 93.346 | deg | ff_hot | 93.346 | 94.225 | met |
-| CVC loop with the sensor open (review R9) | at least 60 | 60.618 | deg | ss_cold | 60.618 | 75.151 | met |
-| CVC loop in reset (review R9) | at least 60 | 93.95 | deg | ss_cold | 93.95 | 94.776 | met |
-| drive loop into 200 pF returning through the CVC (review R12) | at least 60 | 66.053 | deg | ss_cold | 66.053 | 70.982 | met |
-| drive loop with the sensor open (review R12) | at least 60 | 57.665 | deg | ss_cold | 57.665 | 64.377 | missed |
-| drive loop into 300 pF with the CVC in reset (review R12) | at least 60 | 69.151 | deg | ss_cold | 69.151 | 72.87 | met |
+| C-dependent charge missing at the sample instant, 200 against 300 pF (review R1, R2) | at most 0.05 | 0.13746 | % of span | ss_hot | 0.0074074 | 0.13746 | missed |
+| CVC loop with 200 pF at its input (review R9) | at least 60 | 93.303 | deg | ff_hot | 93.303 | 94.608 | met |
+| CVC loop with the sensor open (review R9) | at least 60 | 60.619 | deg | ss_cold | 60.619 | 75.15 | met |
+| CVC loop in reset (review R9) | at least 60 | 94.178 | deg | ss_cold | 94.178 | 94.757 | met |
+| drive loop into 200 pF returning through the CVC (review R12) | at least 60 | 68.216 | deg | ss_cold | 68.216 | 73.746 | met |
+| drive loop with the sensor open (review R12) | at least 60 | 62.022 | deg | ss_cold | 62.022 | 68.043 | met |
+| drive loop into 300 pF with the CVC in reset (review R12) | at least 60 | 71.706 | deg | ss_cold | 71.706 | 75.826 | met |
 | vref's V_BE/R1 loop with every block of the macro on its outputs (review R20) | at least 60 | 73.181 | deg | ff_hot | 73.181 | 90.947 | met on the schematic |
 | vsmp buffer loop with sc_pump's C_o sampling on its output and with none, the worse (review R22) | at least 60 | 82.23 | deg | ff_hot | 82.23 | 84.167 | met on the schematic |
 | comparator trip delay on a 70 mV/us ramp | at least 0, at most 100 | 90.427 | ns | ss_hot | 59.992 | 90.427 | met on the schematic |
@@ -80,19 +80,22 @@ the CVC loop with 300 pF on the extracted cells held 94.9 to 96.2 degrees.
 | running clock-loss timer's peak over its trip level, clk_alive from logic cells (review R16) | at most 0.5 | 0.23356 |  | ff_hot | 0.14155 | 0.23356 | met on the schematic |
 | pd_ctl's own current in power-down, CLK stopped | at most 20 | 0.30426 | nA | ff_hot | 0.022241 | 0.30426 | met on the schematic |
 | PD falling to the sequencer's reset release, after its rail is up (review R11) | at least 0.1, at most 5 | 0.69181 | us | ff_hot | 0.69181 | 1.1471 | met on the schematic |
-| peak-to-peak spread of M over the last three cycles of the wake run (review R22) | at most 0.05 | 0.032082 | % of span | ff_hot | 0.014636 | 0.032082 | met on the schematic |
+| peak-to-peak spread of M over the last three cycles of the wake run (review R22) | at most 0.05 | 0.031888 | % of span | ff_hot | 0.0035084 | 0.031888 | met on the schematic |
 
-The main function at typical: T_off = 21.155 us, T_ref = 25.558 us, T_x = 23.360 us and M = 0.50068
+The main function at typical: T_off = 21.157 us, T_ref = 25.559 us, T_x = 23.361 us and M = 0.50072
 at 250 pF with R_x open, from the first cycle after wake. The cycle-to-cycle wander of M (review R22)
 came from the sampling reference vsmp and is mended by `smp_buf` and wider sample switches
-(`doc/notes/time-step.md`): the spread over the wake run's settled cycles is 0.015 to 0.032 % of span.
-Four rows are missed and listed: the drive loop with the sensor open at ss_cold on the extracted core,
-the settling residue at the hot corners, and the ratio shifts with SX or DX shorted at ff_hot
-(`doc/notes/shorted-pin-leak.md`; the SX row gave 1.90 % at a 4 ns step and 2.28 % at the 10 ns
-that this run used). The 30-sample offset run outside CI is in `doc/mismatch.md`.
+(`doc/notes/time-step.md`): the spread over the wake run's settled cycles is 0.004 to 0.032 % of span.
+Two rows are missed and listed: the settling residue at the hot corners (`doc/notes/settling-residue.md`)
+and the ratio shift with DX shorted to VDD at ff_hot (`doc/notes/shorted-pin-leak.md`). The drive
+loop with the sensor open now holds 62.0 degrees at ss_cold with drv_buf's capacitor at 320 pF
+(`doc/notes/open-sensor-margins.md`); the same change moved M at ss_cold from 0.50197 to 0.50287, so
+the function row there is met by 0.013 % of span, and the supply and linearity rows at ss_cold read
+0.182 and 0.269 % of span against 0.2 and 0.3. The 30-sample offset run outside CI is in
+`doc/mismatch.md`.
 
-That run took 48 minutes 19 s of wall time for `.ci/run` on 8 cores, over the 40 minutes aimed at; the
-whole-circuit benches hold nearly all of the CPU time (leak alone, nine runs, about a third).
+That run took 36 minutes 25 s of wall time for `.ci/run` on 8 cores (signoff 2113 s); the
+whole-circuit benches hold nearly all of the CPU time (`doc/notes/ci-time.md`).
 
 ## Use
 

@@ -39,3 +39,13 @@ drv_buf 158 um taller (368 x 706 um). Extracted, it gives 62.0 degrees at ss_col
 and DRC and LVS of the cell and the core pass (`signoff run signoff/cvc_core.toml`). The drive edge
 is slower (tau 7.4 against 6.1 ns at ss_hot), which moved the settling residue at ss_hot from 0.132
 to 0.137 % of span; the residue is set by the CVC loop (see its note).
+
+The larger capacitor costs accuracy at ss_cold. In the fresh-clone run of 76b0a47 the first-cycle M
+at ss_cold came out 0.50287 (limit 0.503), against 0.50197 in the run of 55e8449 with 245 pF; the
+supply row there read 0.182 % of span (0.090 before) and linearity 0.269 % (0.207), all from the 1.62 V
+cycles at ss_cold, while the other corners moved by 0.035 % of span or less. On schematic netlists
+at ss_cold and the same 6 ns step, 245 pF gave 0.50189 and 320 pF 0.50223. `xfer` at ss_cold shows no
+change (residue 0.007 %, the drive pin settled), and it feeds the drive and the CVC from separate
+supplies, where the whole circuit shares one supply behind 1 Ohm and 10 nH; that the larger drive
+current pulse reaches the CVC through the supply at 1.62 V is the likely path, not yet shown by a run.
+The rows still hold, with little margin at ss_cold.

@@ -3,8 +3,8 @@
 The settling-residue row holds the C-dependent charge still missing 200 ns after a drive edge,
 300 pF against 200 pF, to 0.05 % of span. The full run of 55e8449 (extracted core) gave 0.052 % at
 tt, 0.008 % at ss_cold, 0.132 % at ss_hot and 0.094 % at ff_hot, the down edge worse than the up one.
-With the larger drive capacitor (see the note on the open-sensor margins) `xfer` gives 0.137 % at
-ss_hot.
+With the larger drive capacitor (see the note on the open-sensor margins) the run of 76b0a47 gave
+0.054 % at tt, 0.007 % at ss_cold, 0.137 % at ss_hot and 0.096 % at ff_hot.
 
 ## Where the charge is missing
 

@@ -48,9 +48,24 @@ short is thrown, which is the slow part. In the C_off run under the DX short the
 its levels as with a good sensor (0.920 and 0.722 V 150 ns after the edge), but the CVC output moves
 by -486 mV on an up job against -224 mV with a good sensor, and by +175 mV on a down job against
 +226 mV: each job carries an extra charge of one sign, most of it on the up jobs, and the up jobs take
-vo down to 0.30 V, near the bottom of its swing. Where that charge comes from is not found yet; the
-parked C_ref bank, sitting at vpark (1.7 V) when it is selected, and the off switches of the shorted
-bank, with a rail across them at 85 C, are the candidates to test next.
+vo down to 0.30 V, near the bottom of its swing.
+
+Two more debug runs of the same bench at ff_hot settled where the charge comes from:
+
+- With vpark held at 0.806 V by an ideal source the DX figure was 3.15 %, and with vcmi held at
+  0.815 V it was 4.22 %: neither node carries the error.
+- With 0 V sources between the C_x bank and each bus (extracted cells, one sw_cap's buses probed),
+  the parked bank, whose every gate sits at its off level (on 0 V, onn and the park gates at VDD),
+  passes a steady 209 uA into dF, 45 uA into sS, 32 uA into sF and 26 uA into dS while DX is shorted
+  to VDD (SX at 1.93 V through the D-to-S short). With a good sensor and with SX shorted to VSS these
+  currents are a few uA.
+
+So the off switches leak. Their PMOS halves are lvt devices (W = 100 um, L = 0.35 um) with their gate
+at VDD and one side now at VDD too, and at ff and 85 C that leaves them far from off. The 45 uA into the
+CVC's virtual ground adds about 9 pC to every 200 ns job, one sign, which is the asymmetry of vo seen
+above. A mend belongs in sw_cap: PMOS halves of standard threshold, or T-switches whose middle node is
+held at V_cm when off. Both touch the drawn cell and the charge path's settling, and neither is
+tried yet.
 
 ## Left open
 
