@@ -94,8 +94,10 @@ the function row there is met by 0.013 % of span, and the supply and linearity r
 0.182 and 0.269 % of span against 0.2 and 0.3. The 30-sample offset run outside CI is in
 `doc/mismatch.md`.
 
-That run took 36 minutes 25 s of wall time for `.ci/run` on 8 cores (signoff 2113 s); the
-whole-circuit benches hold nearly all of the CPU time (`doc/notes/ci-time.md`).
+That run took 36 minutes 25 s of wall time for `.ci/run` on 8 cores (signoff 2113 s). A second
+fresh-clone run of 7158732, with the same netlists and the same figures, took 40 minutes 51 s
+(signoff 2383 s), each of its runs about 12 % slower, so the CI time sits around the 40 minutes aimed
+at. The whole-circuit benches hold nearly all of the CPU time (`doc/notes/ci-time.md`).
 
 ## Use
 

@@ -53,3 +53,10 @@ at the corners), so the deck stops a sample after that cycle, about 70 of its 25
 A shorter wake count (200 CLK cycles in place of 400) would take 10 us off every run, but at ss_cold
 the first cycle's M came out 0.49683 against 0.50174, so the references are not settled by then and
 the count stays.
+
+## Result
+
+The fresh-clone run of 76b0a47 took 36 min 25 s (signoff 2113 s, 16,140 s summed over the hygro
+runs, against 20,181 s before); a second one of 7158732, same netlists and figures, took 40 min 51 s
+(2383 s, 18,162 s). The same runs took about 12 % longer on the second pass: the machine, not the
+benches, moved the time by about 4 minutes between these two runs.
