@@ -83,11 +83,8 @@ def points(data, cycles, vdd, wanted, bench):
 def leakage_figures(data, cycles, vdd, mismatch):
     """Leakage errors in pF against the open cycle. A mismatch sample stops after the 500 kOhm
     cycle, as its deck does, since only that figure is judged over samples."""
-    if mismatch:
-        open_, r500k = (c.m for c in points(data, cycles, vdd, (0, 1), "leak"))
-        return {"err_500k_pf": abs(r500k - open_) * SPAN_PF}
-    open_, r500k, r200k = (c.m for c in points(data, cycles, vdd, (0, 1, 2), "leak"))
-    return {"err_500k_pf": abs(r500k - open_) * SPAN_PF, "err_200k_pf": abs(r200k - open_) * SPAN_PF}
+    open_, *leaky = (c.m for c in points(data, cycles, vdd, (0, 1) if mismatch else (0, 1, 2), "leak"))
+    return {name: abs(m - open_) * SPAN_PF for name, m in zip(("err_500k_pf", "err_200k_pf"), leaky)}
 
 
 def clock_stop_figures(data, vdd):
@@ -140,6 +137,11 @@ def shorted_pin_figures(data, vdd):
     return figures
 
 
+def print_cycle(number, cycle):
+    print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
+          f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
+
+
 def conversion_figures(data, vdd):
     """The first cycle's periods, M and supply current, then the shorted pins' figures if the run
     went on to short them. The cycle must have ended before SX was first shorted."""
@@ -152,8 +154,7 @@ def conversion_figures(data, vdd):
     cycle = measure_waveforms(data, vdd)[0]
     if thrown is not None and cycle.end > thrown:
         raise PeriodError(f"no whole cycle before SX was shorted at {thrown * 1e6:.3f} us")
-    print(f"cycle 0: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
-          f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
+    print_cycle(0, cycle)
     found = {"m": cycle.m, "t_off_us": cycle.t_off * 1e6, "t_ref_us": cycle.t_ref * 1e6,
              "t_x_us": cycle.t_x * 1e6, "idd_ma": abs(mean_current(data, cycle.start, cycle.end)) * 1e3}
     return found | shorted_pin_figures(data, vdd) if shorts else found
@@ -166,8 +167,7 @@ def figures(bench, data, vdd, arguments):
         return conversion_figures(data, vdd)
     cycles = measure_waveforms(data, vdd)
     for number, cycle in enumerate(cycles):
-        print(f"cycle {number}: start {cycle.start * 1e6:.3f} us, T_off {cycle.t_off * 1e6:.4f} us, "
-              f"T_ref {cycle.t_ref * 1e6:.4f} us, T_x {cycle.t_x * 1e6:.4f} us, M {cycle.m:.5f}")
+        print_cycle(number, cycle)
     if bench == "lin":
         chosen = points(data, cycles, vdd, (0, 1, 2), bench)
         return {"dev_pct": worst_deviation_pct(list(zip(arguments.cx_pf, (c.m for c in chosen))))}
